@@ -1,0 +1,15 @@
+.include loubri_core.sp
+.include loubri_opamp.sp
+.include loubri_trim.sp
+.include loubri_startup.sp
+
+.subckt loubri VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VREF
+XCORE VDD VSS GATE A B EQB E1 VREF IB DG0 DG1 DG2 DG3 DG4 DG5 loubri_core
+XAMP VDD VSS B A GATE IB loubri_opamp
+XTRIM VDD VSS GATE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DG0 DG1 DG2 DG3 DG4 DG5 loubri_trim
+XSTART VDD VSS B EQB GATE loubri_startup
+
+* OUTPUT FILTER
+* 10 pF with Rout: pole near 75 kHz
+XCOUT VREF VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+.ends loubri

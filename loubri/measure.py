@@ -1,0 +1,231 @@
+import math
+
+import numpy as np
+
+K_OVER_Q = 8.617333262e-5
+KELVIN_OFFSET = 273.15
+
+
+class MeasurementError(ValueError):
+    """Input a measurement cannot be made from."""
+
+
+class WindowError(MeasurementError):
+    """Reference outside its normal-state window."""
+
+    def __init__(self, faults):
+        self.faults = list(faults)
+        super().__init__("; ".join(self.faults))
+
+
+# INPUT CHECKS
+def _vector(name, values, minimum):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise MeasurementError(f"{name}: expected a 1-D sequence, got shape {array.shape}")
+    if array.size < minimum:
+        raise MeasurementError(f"{name}: {array.size} points, need at least {minimum}")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name}: contains NaN or inf")
+    return array
+
+
+def _pair(x_name, x, y_name, y, minimum):
+    x = _vector(x_name, x, minimum)
+    y = _vector(y_name, y, minimum)
+    if x.size != y.size:
+        raise MeasurementError(f"{x_name} has {x.size} points, {y_name} has {y.size}")
+    return x, y
+
+
+def _scalar(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name}: not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise MeasurementError(f"{name}: not finite: {value!r}")
+    return number
+
+
+def _codes(codes, values, minimum):
+    raw = np.asarray(codes)
+    if raw.dtype == bool:
+        raise MeasurementError("codes: booleans are not trim codes")
+    codes, values = _pair("codes", codes, "values", values, minimum)
+    if not np.all(codes == np.round(codes)):
+        raise MeasurementError(f"codes: not all integers: {codes.tolist()}")
+    codes = codes.astype(np.int64)
+    if np.unique(codes).size != codes.size:
+        raise MeasurementError(f"codes: duplicates in {codes.tolist()}")
+    return codes, values
+
+
+# TEMPERATURE DRIFT
+def box_drift_ppm_per_c(temps_c, values, v_ref, t_lo=-40.0, t_hi=125.0):
+    """Box-method temperature coefficient in ppm/C."""
+    temps, values = _pair("temps_c", temps_c, "values", values, 3)
+    v_ref = _scalar("v_ref", v_ref)
+    t_lo = _scalar("t_lo", t_lo)
+    t_hi = _scalar("t_hi", t_hi)
+    if v_ref <= 0:
+        raise MeasurementError(f"v_ref must be positive, got {v_ref}")
+    if t_hi <= t_lo:
+        raise MeasurementError(f"t_hi {t_hi} must exceed t_lo {t_lo}")
+    tolerance = 1e-6
+    outside = (temps < t_lo - tolerance) | (temps > t_hi + tolerance)
+    if outside.any():
+        raise MeasurementError(f"temperatures outside [{t_lo}, {t_hi}]: {temps[outside].tolist()}")
+    ordered = np.sort(temps)
+    if np.any(np.diff(ordered) <= tolerance):
+        raise MeasurementError(f"duplicate temperatures in {temps.tolist()}")
+    for end in (t_lo, t_hi):
+        if not np.any(np.abs(temps - end) <= tolerance):
+            raise MeasurementError(f"temperature end point {end} C missing from {temps.tolist()}")
+    spread = values.max() - values.min()
+    return spread / (v_ref * (t_hi - t_lo)) * 1e6
+
+
+# TRIM
+def pick_code(codes, values, target):
+    """Code whose value is nearest target: (code, value, error_pct)."""
+    codes, values = _codes(codes, values, 1)
+    target = _scalar("target", target)
+    if target == 0:
+        raise MeasurementError("target must be non-zero")
+    # lower code wins a tie
+    order = np.argsort(codes, kind="stable")
+    distance = np.abs(values[order] - target)
+    best = order[int(np.argmin(distance))]
+    value = float(values[best])
+    return int(codes[best]), value, (value - target) / target * 100
+
+
+def trim_steps(codes, values, target):
+    """Step size, monotonicity and range of a trim code sweep."""
+    codes, values = _codes(codes, values, 2)
+    target = _scalar("target", target)
+    if target == 0:
+        raise MeasurementError("target must be non-zero")
+    order = np.argsort(codes)
+    codes = codes[order]
+    values = values[order]
+    gaps = np.flatnonzero(np.diff(codes) != 1)
+    if gaps.size:
+        missing = codes[gaps[0]] + 1
+        raise MeasurementError(f"codes not contiguous: {missing} missing from {codes.tolist()}")
+    steps = np.diff(values)
+    return {
+        "max_step_pct": float(np.max(np.abs(steps)) / abs(target) * 100),
+        "monotonic": bool(np.all(steps > 0) or np.all(steps < 0)),
+        "range_lo_pct": float((values.min() - target) / target * 100),
+        "range_hi_pct": float((values.max() - target) / target * 100),
+    }
+
+
+# SETTLING
+def settle_time(t, v, final, tol=0.01, t_start=0.0):
+    """Time from t_start until v stays within tol*|final| of final."""
+    t, v = _pair("t", t, "v", v, 2)
+    final = _scalar("final", final)
+    tol = _scalar("tol", tol)
+    t_start = _scalar("t_start", t_start)
+    if final == 0:
+        raise MeasurementError("final must be non-zero for a relative band")
+    if tol <= 0:
+        raise MeasurementError(f"tol must be positive, got {tol}")
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("t is not strictly increasing")
+    if not t[0] <= t_start <= t[-1]:
+        raise MeasurementError(f"t_start {t_start} outside record [{t[0]}, {t[-1]}]")
+
+    band = tol * abs(final)
+    first = int(np.searchsorted(t, t_start, side="left"))
+    outside = np.flatnonzero(np.abs(v[first:] - final) > band) + first
+    if outside.size == 0:
+        return 0.0
+    last = int(outside[-1])
+    if last == v.size - 1:
+        raise MeasurementError(f"never settled: last sample {v[-1]!r} outside {final!r} +/- {band!r}")
+
+    # band entry
+    edge = final + math.copysign(band, v[last] - final)
+    fraction = (edge - v[last]) / (v[last + 1] - v[last])
+    crossing = t[last] + fraction * (t[last + 1] - t[last])
+    return float(crossing - t_start)
+
+
+# NORMAL-STATE WINDOW
+def ptat_expected(temp_c, ratio=24):
+    """Ideal PTAT voltage (k T / q) ln(ratio) at temp_c."""
+    temps = np.asarray(temp_c, dtype=float)
+    ratio = _scalar("ratio", ratio)
+    if ratio <= 1:
+        raise MeasurementError(f"ratio must exceed 1, got {ratio}")
+    if not np.all(np.isfinite(temps)):
+        raise MeasurementError("temp_c: contains NaN or inf")
+    if np.any(temps <= -KELVIN_OFFSET):
+        raise MeasurementError("temp_c: at or below absolute zero")
+    expected = K_OVER_Q * (temps + KELVIN_OFFSET) * math.log(ratio)
+    return float(expected) if expected.ndim == 0 else expected
+
+
+def window_faults(temp_c, ptat_v, dv_ba, idd_a, idd_nominal_a, ratio=24, ptat_tol=0.15, dv_max=1e-3):
+    """Faults of each point against the normal-state window."""
+    ratio = _scalar("ratio", ratio)
+    idd_nominal_a = _scalar("idd_nominal_a", idd_nominal_a)
+    ptat_tol = _scalar("ptat_tol", ptat_tol)
+    dv_max = _scalar("dv_max", dv_max)
+    if ratio <= 1:
+        raise MeasurementError(f"ratio must exceed 1, got {ratio}")
+    if idd_nominal_a <= 0:
+        raise MeasurementError(f"idd_nominal_a must be positive, got {idd_nominal_a}")
+    if not 0 < ptat_tol < 1:
+        raise MeasurementError(f"ptat_tol must lie in (0, 1), got {ptat_tol}")
+    if dv_max <= 0:
+        raise MeasurementError(f"dv_max must be positive, got {dv_max}")
+    try:
+        points = [np.asarray(values, dtype=float) for values in (temp_c, ptat_v, dv_ba, idd_a)]
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"point values are not numeric: {error}") from None
+    try:
+        arrays = np.broadcast_arrays(*points)
+    except ValueError as error:
+        raise MeasurementError(f"point arrays do not broadcast: {error}") from None
+    temps, ptats, dvs, idds = (array.ravel() for array in arrays)
+    if temps.size == 0:
+        raise MeasurementError("no points to check")
+
+    idd_limit = 2 * idd_nominal_a
+    faults = []
+    for temp, ptat, dv, idd in zip(temps, ptats, dvs, idds):
+        label = f"T={temp:g} C"
+        # NaN fails every comparison below
+        if math.isfinite(temp) and temp > -KELVIN_OFFSET:
+            expected = ptat_expected(temp, ratio)
+        else:
+            faults.append(f"{label}: temperature not usable")
+            expected = math.nan
+        if not abs(ptat - expected) <= ptat_tol * expected:
+            faults.append(
+                f"{label}: PTAT voltage {ptat * 1e3:.4g} mV outside "
+                f"{expected * 1e3:.4g} mV +/- {ptat_tol * 100:g}%"
+            )
+        if not abs(dv) < dv_max:
+            faults.append(
+                f"{label}: |V(B)-V(A)| {abs(dv) * 1e3:.4g} mV not below {dv_max * 1e3:g} mV"
+            )
+        # magnitude, either sign convention
+        if not abs(idd) < idd_limit:
+            faults.append(
+                f"{label}: supply current {abs(idd) * 1e6:.4g} uA not below "
+                f"2 x {idd_nominal_a * 1e6:.4g} uA"
+            )
+    return faults
+
+
+def check_window(temp_c, ptat_v, dv_ba, idd_a, idd_nominal_a, ratio=24, ptat_tol=0.15, dv_max=1e-3):
+    """Raise WindowError listing every window fault."""
+    faults = window_faults(temp_c, ptat_v, dv_ba, idd_a, idd_nominal_a, ratio, ptat_tol, dv_max)
+    if faults:
+        raise WindowError(faults)

@@ -1,0 +1,325 @@
+import math
+
+import numpy as np
+import pytest
+
+from loubri.measure import (
+    K_OVER_Q,
+    MeasurementError,
+    WindowError,
+    box_drift_ppm_per_c,
+    check_window,
+    pick_code,
+    ptat_expected,
+    settle_time,
+    trim_steps,
+    window_faults,
+)
+
+PTAT_27 = 0.08220012646552259
+IDD_NOMINAL = 22e-6
+
+
+# BOX DRIFT
+def test_box_drift_parabola():
+    temps = np.arange(-40.0, 126.0, 1.0)
+    values = 0.75 - 1e-6 * (temps - 27.0) ** 2
+    # vertex at 27 C, minimum at 125 C: spread 98^2 uV
+    assert box_drift_ppm_per_c(temps, values, 0.75) == pytest.approx(77.60808080808, rel=1e-9)
+
+
+def test_box_drift_extreme_at_either_end():
+    temps = [-40.0, 27.0, 125.0]
+    cold_high = box_drift_ppm_per_c(temps, [0.753, 0.750, 0.749], 0.75)
+    hot_high = box_drift_ppm_per_c(temps, [0.749, 0.750, 0.753], 0.75)
+    expected = 0.004 / (0.75 * 165.0) * 1e6
+    assert cold_high == pytest.approx(expected, rel=1e-12)
+    assert hot_high == pytest.approx(expected, rel=1e-12)
+
+
+def test_box_drift_interior_maximum():
+    value = box_drift_ppm_per_c([-40.0, 27.0, 125.0], [0.749, 0.752, 0.750], 0.75)
+    assert value == pytest.approx(0.003 / (0.75 * 165.0) * 1e6, rel=1e-12)
+
+
+def test_box_drift_point_order_free():
+    temps = np.array([125.0, -40.0, 60.0, 27.0, 0.0])
+    values = np.array([0.7490, 0.7502, 0.7511, 0.7508, 0.7506])
+    order = np.argsort(temps)
+    assert box_drift_ppm_per_c(temps, values, 0.75) == box_drift_ppm_per_c(temps[order], values[order], 0.75)
+
+
+def test_box_drift_custom_range():
+    value = box_drift_ppm_per_c([0.0, 50.0, 100.0], [0.750, 0.751, 0.7505], 0.75, t_lo=0.0, t_hi=100.0)
+    assert value == pytest.approx(0.001 / (0.75 * 100.0) * 1e6, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "temps, values, v_ref",
+    [
+        ([-40.0, 27.0, 85.0], [0.75, 0.75, 0.75], 0.75),
+        ([27.0, 85.0, 125.0], [0.75, 0.75, 0.75], 0.75),
+        ([-40.0, 27.0, 125.0, 150.0], [0.75, 0.75, 0.75, 0.75], 0.75),
+        ([-40.0, 27.0, 27.0, 125.0], [0.75, 0.75, 0.75, 0.75], 0.75),
+        ([-40.0, 125.0], [0.75, 0.75], 0.75),
+        ([-40.0, 27.0, 125.0], [0.75, math.nan, 0.75], 0.75),
+        ([-40.0, 27.0, 125.0], [0.75, 0.75], 0.75),
+        ([-40.0, 27.0, 125.0], [0.75, 0.75, 0.75], 0.0),
+        ([-40.0, 27.0, 125.0], [0.75, 0.75, 0.75], -0.75),
+    ],
+)
+def test_box_drift_bad_input_fails(temps, values, v_ref):
+    with pytest.raises(MeasurementError):
+        box_drift_ppm_per_c(temps, values, v_ref)
+
+
+# CODE PICK
+def test_pick_code_known_sweep():
+    codes = np.arange(16)
+    values = 0.70 + 0.005 * codes
+    code, value, error_pct = pick_code(codes, values, 0.7512)
+    assert code == 10
+    assert value == pytest.approx(0.75, rel=1e-12)
+    assert error_pct == pytest.approx(-0.1597444089456841, rel=1e-9)
+
+
+def test_pick_code_best_first_and_last():
+    codes = [0, 1, 2, 3]
+    assert pick_code(codes, [0.751, 0.760, 0.770, 0.780], 0.75)[0] == 0
+    assert pick_code(codes, [0.780, 0.770, 0.760, 0.751], 0.75)[0] == 3
+
+
+def test_pick_code_positive_error():
+    code, value, error_pct = pick_code([4, 5], [0.7515, 0.7600], 0.75)
+    assert (code, value) == (4, 0.7515)
+    assert error_pct == pytest.approx(0.2, rel=1e-9)
+
+
+def test_pick_code_tie_goes_low():
+    assert pick_code([3, 2], [0.5, 1.0], 0.75)[0] == 2
+    assert pick_code([2, 3], [1.0, 0.5], 0.75)[0] == 2
+    assert pick_code([2, 3], [0.5, 1.0], 0.75)[0] == 2
+
+
+def test_pick_code_single_point():
+    assert pick_code([7], [0.74], 0.75)[0] == 7
+
+
+@pytest.mark.parametrize(
+    "codes, values, target",
+    [
+        ([1, 1, 2], [0.74, 0.75, 0.76], 0.75),
+        ([1.5, 2], [0.74, 0.75], 0.75),
+        ([1, 2], [0.74, math.nan], 0.75),
+        ([], [], 0.75),
+        ([1, 2], [0.74], 0.75),
+        ([1, 2], [0.74, 0.75], 0.0),
+        ([1, 2], [0.74, 0.75], math.inf),
+    ],
+)
+def test_pick_code_bad_input_fails(codes, values, target):
+    with pytest.raises(MeasurementError):
+        pick_code(codes, values, target)
+
+
+# TRIM STEPS
+def test_trim_steps_largest_first_and_last():
+    codes = [0, 1, 2, 3, 4]
+    first = trim_steps(codes, [0.70, 0.72, 0.73, 0.74, 0.75], 0.75)
+    last = trim_steps(codes, [0.70, 0.71, 0.72, 0.73, 0.75], 0.75)
+    assert first["max_step_pct"] == pytest.approx(2.666666666666667, rel=1e-9)
+    assert last["max_step_pct"] == pytest.approx(2.666666666666667, rel=1e-9)
+
+
+def test_trim_steps_range():
+    result = trim_steps(range(11), np.linspace(0.70, 0.80, 11), 0.75)
+    assert result["range_lo_pct"] == pytest.approx(-6.666666666666667, rel=1e-9)
+    assert result["range_hi_pct"] == pytest.approx(6.666666666666667, rel=1e-9)
+    assert result["max_step_pct"] == pytest.approx(1.333333333333333, rel=1e-9)
+    assert result["monotonic"] is True
+
+
+def test_trim_steps_monotonic_either_way():
+    assert trim_steps([0, 1, 2, 3], [0.80, 0.77, 0.75, 0.72], 0.75)["monotonic"] is True
+    assert trim_steps([0, 1, 2, 3], [0.70, 0.72, 0.71, 0.73], 0.75)["monotonic"] is False
+    assert trim_steps([0, 1, 2, 3], [0.70, 0.72, 0.72, 0.73], 0.75)["monotonic"] is False
+
+
+def test_trim_steps_unsorted_codes():
+    sorted_result = trim_steps([0, 1, 2, 3], [0.70, 0.72, 0.71, 0.73], 0.75)
+    shuffled_result = trim_steps([2, 0, 3, 1], [0.71, 0.70, 0.73, 0.72], 0.75)
+    assert shuffled_result == sorted_result
+    assert trim_steps([3, 1, 2, 0], [0.73, 0.71, 0.72, 0.70], 0.75)["monotonic"] is True
+
+
+@pytest.mark.parametrize(
+    "codes, values",
+    [
+        ([0, 1, 3], [0.70, 0.71, 0.73]),
+        ([0, 1, 1], [0.70, 0.71, 0.72]),
+        ([0], [0.70]),
+        ([0, 1], [0.70, math.nan]),
+        ([0, 1, 2], [0.70, 0.71]),
+    ],
+)
+def test_trim_steps_bad_input_fails(codes, values):
+    with pytest.raises(MeasurementError):
+        trim_steps(codes, values, 0.75)
+
+
+# SETTLING
+TAU = 1e-6
+
+
+def test_settle_rising_exponential():
+    t = np.linspace(0.0, 10 * TAU, 20001)
+    v = 1.0 - np.exp(-t / TAU)
+    assert settle_time(t, v, 1.0) == pytest.approx(TAU * math.log(100), rel=1e-5)
+
+
+def test_settle_falling_exponential():
+    t = np.linspace(0.0, 10 * TAU, 20001)
+    v = 1.0 + np.exp(-t / TAU)
+    assert settle_time(t, v, 1.0) == pytest.approx(TAU * math.log(100), rel=1e-5)
+
+
+def test_settle_interpolates_band_entry():
+    # 0.5 -> 1.0 crosses 0.99 at 98% of the interval
+    assert settle_time([0, 1, 2, 3], [0.0, 0.5, 1.0, 1.0], 1.0) == pytest.approx(1.98, rel=1e-12)
+    assert settle_time([0, 1, 2, 3], [2.0, 1.5, 1.0, 1.0], 1.0) == pytest.approx(1.98, rel=1e-12)
+
+
+def test_settle_counts_last_exit():
+    t = [0, 1, 2, 3, 4, 5]
+    v = [0.0, 1.0, 1.5, 1.0, 1.0, 1.0]
+    assert settle_time(t, v, 1.0) == pytest.approx(2.98, rel=1e-12)
+
+
+def test_settle_from_start_time():
+    t = [0, 1, 2, 3, 4]
+    v = [0.0, 0.0, 0.5, 1.0, 1.0]
+    assert settle_time(t, v, 1.0, t_start=1.0) == pytest.approx(1.98, rel=1e-12)
+    assert settle_time(t, v, 1.0, tol=0.6, t_start=1.0) == pytest.approx(0.8, rel=1e-12)
+
+
+def test_settle_zero_when_inside():
+    assert settle_time([0, 1, 2], [1.0, 1.005, 0.995], 1.0) == 0.0
+    assert settle_time([0, 1, 2, 3], [0.0, 5.0, 1.0, 1.0], 1.0, t_start=2.0) == 0.0
+
+
+def test_settle_negative_final():
+    assert settle_time([0, 1, 2, 3], [0.0, -0.5, -1.0, -1.0], -1.0) == pytest.approx(1.98, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "t, v, final, t_start",
+    [
+        ([0, 1, 2, 3], [0.0, 0.5, 0.9, 0.95], 1.0, 0.0),
+        ([0, 1, 1, 3], [0.0, 0.5, 1.0, 1.0], 1.0, 0.0),
+        ([0, 2, 1, 3], [0.0, 0.5, 1.0, 1.0], 1.0, 0.0),
+        ([0, 1, 2, 3], [0.0, 0.5, 1.0, 1.0], 1.0, 4.0),
+        ([0, 1, 2, 3], [0.0, 0.5, 1.0, 1.0], 1.0, -1.0),
+        ([0, 1, 2, 3], [0.0, 0.5, 1.0, 1.0], 0.0, 0.0),
+        ([0], [1.0], 1.0, 0.0),
+        ([0, 1, 2], [0.0, math.nan, 1.0], 1.0, 0.0),
+        ([0, 1, 2], [0.0, 1.0], 1.0, 0.0),
+    ],
+)
+def test_settle_bad_input_fails(t, v, final, t_start):
+    with pytest.raises(MeasurementError):
+        settle_time(t, v, final, t_start=t_start)
+
+
+# PTAT
+def test_ptat_expected_known_values():
+    assert K_OVER_Q == 8.617333262e-5
+    assert ptat_expected(27.0) == pytest.approx(PTAT_27, rel=1e-12)
+    assert ptat_expected(27.0, ratio=8) == pytest.approx(K_OVER_Q * 300.15 * math.log(8), rel=1e-12)
+    np.testing.assert_allclose(
+        ptat_expected([-40.0, 125.0]), K_OVER_Q * np.array([233.15, 398.15]) * math.log(24), rtol=1e-12
+    )
+
+
+@pytest.mark.parametrize("temp, ratio", [(math.nan, 24), (-300.0, 24), (27.0, 1), (27.0, 0.5)])
+def test_ptat_expected_bad_input_fails(temp, ratio):
+    with pytest.raises(MeasurementError):
+        ptat_expected(temp, ratio)
+
+
+# WINDOW
+def test_window_normal_point_passes():
+    assert window_faults(27.0, 1.02 * PTAT_27, 0.1e-3, 21.3e-6, IDD_NOMINAL) == []
+    check_window(27.0, 1.02 * PTAT_27, 0.1e-3, 21.3e-6, IDD_NOMINAL)
+
+
+def test_window_latch_fails_on_ptat_and_current():
+    faults = window_faults(27.0, 1.1, 0.2e-3, 0.7e-3, IDD_NOMINAL)
+    assert len(faults) == 2
+    assert "PTAT" in faults[0] and "T=27 C" in faults[0]
+    assert "supply current" in faults[1] and "700" in faults[1]
+    with pytest.raises(WindowError) as caught:
+        check_window(27.0, 1.1, 0.2e-3, 0.7e-3, IDD_NOMINAL)
+    assert caught.value.faults == faults
+
+
+def test_window_resistor_only_fails():
+    faults = window_faults(27.0, 0.5e-3, 0.1e-3, 15e-6, IDD_NOMINAL)
+    assert len(faults) == 1 and "PTAT" in faults[0]
+
+
+@pytest.mark.parametrize("dv", [2e-3, -2e-3, 1e-3])
+def test_window_branch_mismatch_fails(dv):
+    faults = window_faults(27.0, PTAT_27, dv, 21.3e-6, IDD_NOMINAL)
+    assert len(faults) == 1 and "V(B)-V(A)" in faults[0]
+
+
+def test_window_ptat_tolerance_both_sides():
+    assert window_faults(27.0, 1.14 * PTAT_27, 0.0, 21.3e-6, IDD_NOMINAL) == []
+    assert window_faults(27.0, 0.86 * PTAT_27, 0.0, 21.3e-6, IDD_NOMINAL) == []
+    assert len(window_faults(27.0, 1.16 * PTAT_27, 0.0, 21.3e-6, IDD_NOMINAL)) == 1
+    assert len(window_faults(27.0, 0.84 * PTAT_27, 0.0, 21.3e-6, IDD_NOMINAL)) == 1
+
+
+def test_window_current_limit():
+    assert window_faults(27.0, PTAT_27, 0.0, 43.9e-6, IDD_NOMINAL) == []
+    assert len(window_faults(27.0, PTAT_27, 0.0, 44e-6, IDD_NOMINAL)) == 1
+    assert len(window_faults(27.0, PTAT_27, 0.0, -0.7e-3, IDD_NOMINAL)) == 1
+
+
+@pytest.mark.parametrize(
+    "temp, ptat, dv, idd",
+    [
+        (math.nan, PTAT_27, 0.0, 21.3e-6),
+        (27.0, math.nan, 0.0, 21.3e-6),
+        (27.0, PTAT_27, math.nan, 21.3e-6),
+        (27.0, PTAT_27, 0.0, math.nan),
+    ],
+)
+def test_window_nan_is_fault(temp, ptat, dv, idd):
+    assert window_faults(temp, ptat, dv, idd, IDD_NOMINAL)
+    with pytest.raises(WindowError):
+        check_window(temp, ptat, dv, idd, IDD_NOMINAL)
+
+
+def test_window_arrays_name_the_faulty_point():
+    temps = np.array([-40.0, 27.0, 125.0])
+    ptats = ptat_expected(temps)
+    ptats[2] = 1.1
+    faults = window_faults(temps, ptats, 0.1e-3, [20e-6, 21e-6, 0.7e-3], IDD_NOMINAL)
+    assert len(faults) == 2
+    assert all(fault.startswith("T=125 C") for fault in faults)
+
+
+@pytest.mark.parametrize(
+    "temps, ptats",
+    [([], []), ([27.0, 85.0], [PTAT_27, PTAT_27, PTAT_27])],
+)
+def test_window_bad_shape_fails(temps, ptats):
+    with pytest.raises(MeasurementError):
+        window_faults(temps, ptats, 0.0, 21.3e-6, IDD_NOMINAL)
+
+
+@pytest.mark.parametrize("nominal", [0.0, -22e-6, math.nan])
+def test_window_bad_nominal_fails(nominal):
+    with pytest.raises(MeasurementError):
+        window_faults(27.0, PTAT_27, 0.0, 21.3e-6, nominal)
