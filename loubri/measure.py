@@ -229,3 +229,56 @@ def check_window(temp_c, ptat_v, dv_ba, idd_a, idd_nominal_a, ratio=24, ptat_tol
     faults = window_faults(temp_c, ptat_v, dv_ba, idd_a, idd_nominal_a, ratio, ptat_tol, dv_max)
     if faults:
         raise WindowError(faults)
+
+
+# LOOP GAIN
+def loop_gain_tian(v_voltage, i_voltage, v_current, i_current):
+    """Loop gain from the two runs of Tian's probe, Middlebrook's double injection.
+
+    The probe's voltage source points from the driver to the load node, whose voltage is v;
+    i is the current through that source; the current source injects into the load node.
+    """
+    arrays = [np.asarray(a, dtype=complex) for a in (v_voltage, i_voltage, v_current, i_current)]
+    size = arrays[0].size
+    if size < 2 or any(a.ndim != 1 or a.size != size for a in arrays):
+        raise MeasurementError("loop gain: four equal complex sweeps of at least 2 points needed")
+    if not all(np.all(np.isfinite(a)) for a in arrays):
+        raise MeasurementError("loop gain: NaN or inf in the probe data")
+    v1, _, _, i2 = arrays
+    if np.any(v1 == 0) or np.any(i2 == -1):
+        raise MeasurementError("loop gain: probe data make a ratio undefined")
+    t_voltage = -(v1 + 1) / v1
+    t_current = -i2 / (1 + i2)
+    return (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
+
+
+def loop_margins(freq, gain):
+    """Phase margin (deg), crossover (Hz) and gain margin (dB, None if phase never reaches -180)."""
+    freq = _vector("freq", freq, 3)
+    gain = np.asarray(gain, dtype=complex)
+    if gain.shape != freq.shape or not np.all(np.isfinite(gain)):
+        raise MeasurementError("loop margins: gain must match freq and be finite")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasurementError("loop margins: frequencies must be positive and increasing")
+    if gain[0].real <= 0 or abs(gain[0]) <= 1:
+        raise MeasurementError(f"loop margins: no negative feedback with gain above 1 at {freq[0]:g} Hz")
+    magnitude = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    logf = np.log10(freq)
+
+    down = np.nonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]
+    if down.size == 0:
+        raise MeasurementError("loop margins: the gain never falls through 0 dB")
+    margins = []
+    for k in down:
+        share = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+        margins.append((180 + phase[k] + share * (phase[k + 1] - phase[k]), 10 ** (logf[k] + share * (logf[k + 1] - logf[k]))))
+    phase_margin, crossover = min(margins)
+
+    gain_margin = None
+    below = np.nonzero((phase[:-1] > -180) & (phase[1:] <= -180))[0]
+    if below.size:
+        k = below[0]
+        share = (phase[k] + 180) / (phase[k] - phase[k + 1])
+        gain_margin = -(magnitude[k] + share * (magnitude[k + 1] - magnitude[k]))
+    return phase_margin, crossover, gain_margin

@@ -21,8 +21,7 @@ FAILURE_PATTERNS = (
     r"timestep too small",
     r"singular matrix",
     r"doanalyses:",
-    r"gmin stepping failed",
-    r"source stepping failed",
+    r"source stepping failed",  # the last fallback; a failed gmin step falls back to it
     r"could not find a valid modelname",
     r"can't find model",
     r"failed!",

@@ -106,7 +106,6 @@ def test_failure_line_with_zero_exit_fails(tmp_path, monkeypatch):
         "no simulations run!",
         "doAnalyses: OP:  Timestep too small; cause unrecorded.",
         "Warning: singular matrix:  check node out",
-        "Warning: Dynamic gmin stepping failed",
         "Warning: source stepping failed",
         "could not find a valid modelname",
         "warning, can't find model 'nomodel' from line",
@@ -125,6 +124,7 @@ def test_failure_patterns_match(line):
     [
         "Note: No compatibility mode selected!",
         "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+        "Warning: Dynamic gmin stepping failed",
         "Using SPARSE 1.3 as Direct Linear Solver",
         "Note: Simulation executed from .control section ",
         "error_pct = 0.12",
