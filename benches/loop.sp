@@ -11,7 +11,7 @@ XCORE VDD 0 GATE A B EQB E1 VREF IB DG0 DG1 DG2 DG3 DG4 DG5 loubri_core
 XAMP VDD 0 B A GDRIVE IB loubri_opamp
 XTRIM VDD 0 GATE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DG0 DG1 DG2 DG3 DG4 DG5 loubri_trim
 XSTART VDD 0 B EQB GATE loubri_startup
-XCOUT VREF 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XCOUT VREF 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * follow-on buffer input
 CL VREF 0 0.5p
 

@@ -10,6 +10,6 @@ XTRIM VDD VSS GATE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DG0 DG1 DG2 DG3 DG4 DG5 l
 XSTART VDD VSS B EQB GATE loubri_startup
 
 * OUTPUT FILTER
-* 10 pF with Rout: pole near 75 kHz
-XCOUT VREF VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* 20 pF with Rout: pole near 37 kHz, supply rejection at 100 kHz
+XCOUT VREF VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 .ends loubri
