@@ -15,24 +15,24 @@ XMT1 TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.5
 XMT2 TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUT PAIR
-* W/L=8, 200 um2: weak inversion, offset
-XM1 D1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-XM2 X INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+* W/L=4, 400 um2: weak inversion, offset
+XM1 D1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=10 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XM2 X INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=10 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 
 * LOAD
-* lvt: pair VDS margin when cold
-XM3 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4 X D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt: pair VDS margin when cold; 32 um2 units, their mismatch leads the offset
+XM3 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4 X D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SECOND STAGE
 * six load units and three tails: no systematic offset
 * ratios by whole units, so they hold at every corner
-XM6_1 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6_2 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6_3 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6_4 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6_5 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6_6 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6_1 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM6_2 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM6_3 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM6_4 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM6_5 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM6_6 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM7_1 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM7_2 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM7_3 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

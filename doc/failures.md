@@ -1,0 +1,63 @@
+# Design failures
+
+Each note gives what we saw, its cause and the fix. Figures are from the schematic at the typical corner unless a corner is named.
+
+## Start-up detector tripped above the normal PTAT voltage
+- Seen: VREF 0.845 V instead of 0.75 V and a curvature of 70 mV over temperature, in the first loop run.
+- Cause: the weak pull-up that holds S high with the core off was a stack of grounded-gate PMOS carrying a share of the tail current comparable to the pair's difference current. The detector tripped at 88 to 97 mV, above the normal 82 mV at 27 C, so the B sink stayed partly on.
+- Fix: the pull-up is now a PMOS biased from the start-up's own reference at 1/48 of its current. The trip point fell to 55 mV.
+
+## Trim gate switches leaked into GATE when hot
+- Seen: VREF fell by 2.7 mV from 80 to 125 C, with the op-amp input difference moving by 0.16 mV. A run with the DG nodes wired directly to GATE and VDD showed no fall.
+- Cause: the switches were pfet_01v8_lvt and nfet_01v8_lvt of L=0.35 um, whose off current at 125 C is large enough to move GATE.
+- Fix: the switches are lvt with L=2 um. The box at code 24 fell from 24 to 8 ppm/C.
+
+## Mirror and DAC ratios moved at the slow corner
+- Seen: at ss the chosen code moved by six codes and the drift rose to 33 ppm/C, with Q1's emitter 1.3 mV lower relative to A than at tt.
+- Cause: the mirror devices were drawn as one multi-finger device (W=24 nf=48) and the DAC units as single fingers of W=0.5 um. At the ss corner the kit's model gives the multi-finger device 51.6 times the unit current, not 48.
+- Fix: every mirror, bias and DAC ratio is now a count of one single-finger device (W=0.5 um, L=8 um); the op-amp's ratioed devices are counts of one unit too. The drift at ss fell to 12 ppm/C.
+
+## Start-up slower than 50 us
+- Seen: 66 to 73 us from a 10 us ramp.
+- Cause: the GATE pull-down was a single bias unit of about 0.27 uA, which discharges the GATE line (about 10 pF with Miller) in tens of microseconds.
+- Fix: eight bias units, about 2 uA. Start-up is now 33 us at tt.
+
+## Resistor-only state held by the op-amp's second stage
+- Seen: the false-state bench, started with the bipolars off, stayed at VREF 23 uV and 2.8 uA of supply current.
+- Cause: with no bias current the op-amp's first-stage output X floats. Held low, it turns the second-stage PMOS fully on, which holds GATE at VDD against the 2 uA pull-down.
+- Fix: a bias-lost clamp in the op-amp pulls X to VDD while the bias line NB is low, through an inverter pair from a copy of the tail.
+
+## Bias-lost clamp fired when hot
+- Seen: on the op-amp's replica load the offset grew by 2 mV/K above 55 C.
+- Cause: the clamp's sense node had a load of two grounded-gate PMOS against one tail copy, and the load current grew with temperature until the inverter flipped.
+- Fix: four grounded-gate PMOS in series against two tail copies.
+
+## PSRR at 100 kHz below 35 dB
+- Seen: 32 to 34 dB at tt over temperature, with a 10 pF output capacitor.
+- Cause: near the loop crossover GATE no longer follows VDD closely, and the 75 kHz output pole gave too little filtering.
+- Fix: the output capacitor is 20 pF (100 um x 100 um of cap_mim_m3_1), pole near 37 kHz: 36.8 to 38.5 dB at tt.
+
+## DC points of the drift sweep were not converged
+- Seen: steps of 0.15 to 0.6 mV between neighbouring temperatures.
+- Cause: ngspice's default reltol leaves 0.1% in every DC point.
+- Fix: the sweep benches set reltol to 1e-5.
+
+## DC sweeps of the code fell back to gmin stepping
+- Seen: a 64-code sweep took seven minutes; almost every point needed gmin stepping, with ngbehavior=hsa as signoff sets it.
+- Cause: each code step flips trim inverters, and a DC sweep point that starts from the last solution fails Newton under this behaviour.
+- Fix: the trim search solves one DC point per code, by successive approximation and both neighbours (8 to 9 points), and each point is checked against the normal-state window.
+
+## Op-amp offset over the 1 mV window with mismatch
+The budget is 0.4 mV sigma, and the normal-state window asks for abs(V(B) - V(A)) under 1 mV at every point. Offsets below are from the opamp bench on its replica load, 20 mismatch samples at tt; phase margins from the loop bench at tt.
+- Seen: 2.1 mV sigma with a 200 um2 input pair and 8 um2 load units; 15 of 20 trim samples left the window. Taking the pair and the loads four times larger in turn showed the loads' threshold mismatch to be about 1.95 mV of it and the pair's about 0.8 mV.
+- Attempt 1: load units W=4 L=16 um (eight times the area) and a 400 um2 pair. Sigma 0.77 mV, but the second stage's lower gm brought the phase margin to 34 to 39 degrees. Rejected.
+- Attempt 2: the same with Cc raised to 6 pF. Phase margin 39 to 50 degrees, and the crossover fell to 55 kHz, onto the IB filter's pole. Rejected.
+- Attempt 3, kept: load units W=4 L=8 um (four times the area, same W/L) and the 400 um2 pair. Sigma 1.19 mV with 52 to 58 degrees at tt. The mismatch rows stay pending with this figure.
+- Next step: lower the loads' gm against the pair's, with source degeneration or deeper strong inversion, and move the IB filter pole down so that Cc can grow; chopping, as the architecture notes, is the step beyond.
+
+## PSRR at 100 kHz below 35 dB after the op-amp change
+- Seen: with the larger op-amp loads of the offset fix, the loop crossover fell and the rejection at 100 kHz dropped to 31.7 dB at ff_hot and 125 C, and 33.1 to 36.5 dB at the other corners and temperatures (full sign-off run, 20 pF).
+- Attempt 1: the output capacitor from 10 to 20 pF, above: enough with the first op-amp, not with this one.
+- Attempt 2: 40 pF. 36.9 dB at ff_hot and 125 C, but the start-up took 63 to 76 us, against 50.
+- Attempt 3: 28.8 pF. 34.4 dB at ff_hot and 125 C, and 62 us of start-up at ss_cold. Rejected; 20 pF kept, where the start-up is 50.0 us at worst.
+- Next step: make GATE follow VDD above the crossover (the second stage's source side) rather than filter VREF harder, and charge Cout faster at start-up.
