@@ -282,3 +282,33 @@ def loop_margins(freq, gain):
         share = (phase[k] + 180) / (phase[k] - phase[k + 1])
         gain_margin = -(magnitude[k] + share * (magnitude[k + 1] - magnitude[k]))
     return phase_margin, crossover, gain_margin
+
+
+# TRIM SEARCH
+def search_code(vref_of_code, target, bits=6):
+    """The code whose output is nearest target, for an output that falls as the code rises.
+
+    Successive approximation from the MSB, then both neighbours of the result; returns
+    (code, {code: value}) with every point that was asked for.
+    """
+    points = {}
+
+    def value(code):
+        if code not in points:
+            measured = _scalar(f"value at code {code}", vref_of_code(code))
+            points[code] = measured
+        return points[code]
+
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if value(trial) >= target:
+            code = trial
+    for neighbour in (code - 1, code, code + 1):
+        if 0 <= neighbour < 2**bits:
+            value(neighbour)
+    codes = sorted(points)
+    if points[codes[-1]] >= points[codes[0]]:
+        raise MeasurementError(f"search: output does not fall with the code ({points[codes[0]]:g} at {codes[0]}, {points[codes[-1]]:g} at {codes[-1]})")
+    best, _, _ = pick_code(codes, [points[c] for c in codes], target)
+    return best, points

@@ -100,32 +100,19 @@ def operating_point(run, vdd, code, temp=T_TRIM):
 
 
 def search_code(run, vdd, temp=T_TRIM):
-    """The code nearest TARGET_V: successive approximation from the MSB, then both neighbours.
+    """The code nearest TARGET_V, with the DC points it used.
 
-    VREF falls as the code rises. DC points are solved one by one rather than swept, because
-    a sweep that flips trim inverters falls back to gmin stepping at nearly every point.
+    DC points are solved one by one rather than swept, because a sweep that flips trim
+    inverters falls back to gmin stepping at nearly every point.
     """
     points = {}
 
     def vref(code):
-        if code not in points:
-            points[code] = operating_point(run, vdd, code, temp)
+        points[code] = operating_point(run, vdd, code, temp)
         return points[code]["vref"]
 
-    code = 0
-    for bit in reversed(range(6)):
-        trial = code | (1 << bit)
-        if vref(trial) > TARGET_V:
-            code = trial
-        elif vref(trial) == TARGET_V:
-            code = trial
-            break
-    for neighbour in (code - 1, code + 1):
-        if 0 <= neighbour < CODES:
-            vref(neighbour)
-    codes = sorted(points)
-    best, _, _ = measure.pick_code(codes, [points[c]["vref"] for c in codes], TARGET_V)
-    return best, points
+    code, _ = measure.search_code(vref, TARGET_V)
+    return code, points
 
 
 def temperature_sweep(run, vdd, code, step=T_STEP):

@@ -20,7 +20,43 @@ VREF = Rout * IM, with IM = VT*ln(24)/RP + VBE2/R0 + (VBE2 - VBE1)/Rd. So a1 = -
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic with estimated wire loads (no core is drawn yet), from one `signoff run signoff/loubri.toml` of this tree on 2026-12-25 (the sign-off run), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C); rows with temperatures were run at -40, 27 and 125 C at each corner. The worst value over the corners is given.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| VREF after the 27 C trim, tt | within 0.5% | -0.036% | tt, code 31 | met |
+| VREF after the 27 C trim, every corner | within 0.5% | +0.078% | ff_hot | met |
+| drift, box, -40 to 125 C | 30 ppm/C (stretch 15) | 12.4 ppm/C | ss_cold (tt 5.7, ff_hot 3.7) | met, stretch met |
+| VREF after trim, 20 mismatch samples | within 0.5% | 9 samples within 0.08%; 11 give no value | tt | open: op-amp offset leaves the window |
+| PSRR at DC | 45 dB | 55.2 dB | ss_cold, 125 C | met |
+| PSRR at 100 kHz | 35 dB | 31.7 dB | ff_hot, 125 C | open |
+| supply current | 40 uA | 20.3 uA | tt | met |
+| start-up, 10 us ramp | 50 us | 50.0 us | ss_cold, 27 C | met, no margin |
+| phase margin, codes 0, 24, 31, 63 | 45 deg | 47.3 deg | ff_hot, -40 C | met |
+| model against transistors | 0.1% | no model yet | | open |
+
+Design figures of the same run, held by the project's own rows:
+
+| figure | budget | worst | status |
+|---|---|---|---|
+| op-amp offset at 27 C, replica load | 100 uV | 59.6 uV (ff_hot) | met |
+| op-amp offset change, -40 to 125 C | 40 uV | 46.6 uV (ff_hot) | open |
+| op-amp DC gain | 80 dB | 91.3 dB (ss_cold) | met |
+| input pair VDS above 4 VT + 50 mV | 0 mV | 380 mV (ss_cold) | met |
+| tail VDS | 100 mV | 177 mV (ss_cold) | met |
+| escape from false states | 50 us | 44.1 us (ss_cold, 27 C) | met |
+| trim range, codes 0 and 63 | beyond +4% and -4% | +6.1% and -4.7% (tt) | met |
+| trim step | 0.25% | 0.235% (tt) | met |
+| mirror ratio change over temperature | reported | 0.07 to 0.25% | |
+| op-amp offset sigma, 20 samples (opamp bench, `signoff sim --samples 20`) | 0.4 mV | 1.19 mV | over budget |
+
+The drift and trim benches pick the code by successive approximation over the 64 codes and then both neighbours of the result, each a DC point solved from scratch and checked against the normal-state window; the design failures notes give the reason. Over the 9 mismatch samples that stay in the window, the untrimmed VREF spans 0.739 to 0.765 V and the drift after trim 1.7 to 61 ppm/C (reported, not a row of the specification).
+
+![VREF against temperature after the 27 C trim, schematic, drift bench of the sign-off run](doc/vref_temperature.png)
+
+![Start-up from a 10 us ramp, schematic, startup bench of the sign-off run](doc/startup.png)
+
+The start-up overshoots to about 1.75 V before it settles, because the GATE pull-down stays on until the PTAT detector trips.
 
 ## Pinout
 
@@ -48,3 +84,5 @@ The project needs `signoff`, the sign-off tool installed on the machine, togethe
 | tests/ | unit tests of the measurement code; own inputs in tests/cases/ |
 | signoff/ | the configuration, the locked limits it includes, and the pending list |
 | doc/ | the design review table, the design failures, plots and their generator |
+
+The plots are made by `make plots` (doc/plots.py) from the sign-off run's build folder.

@@ -61,3 +61,8 @@ The budget is 0.4 mV sigma, and the normal-state window asks for abs(V(B) - V(A)
 - Attempt 2: 40 pF. 36.9 dB at ff_hot and 125 C, but the start-up took 63 to 76 us, against 50.
 - Attempt 3: 28.8 pF. 34.4 dB at ff_hot and 125 C, and 62 us of start-up at ss_cold. Rejected; 20 pF kept, where the start-up is 50.0 us at worst.
 - Next step: make GATE follow VDD above the crossover (the second stage's source side) rather than filter VREF harder, and charge Cout faster at start-up.
+
+## Start-up meets 50 us with no margin (open)
+- Seen: 50.0 us at ss_cold and 27 C in the sign-off run (design figure 30 us); VREF overshoots to about 1.75 V at 25 us, with a surge of 143 uA of supply current, then falls with the Rout*Cout time constant.
+- Cause, from the start-up bench's waveforms: the core sits near a PTAT voltage of 62 mV, close to the detector's trip, for about 10 us; the B sink then drives the op-amp to pull GATE to the rail until the detector trips.
+- Fix: not made yet. The row is met, so it is not in the pending list; a larger Cout, which the PSRR at 100 kHz wants, depends on this fix.
