@@ -8,7 +8,7 @@ loubri escape from false states
 .param case = 1
 .param ramp = {case == 3 ? 1m : 1n}
 .param v_core = {case == 1 ? 0.45 : 0}
-.param v_gate = {case == 1 ? vdd - 0.6 : case == 2 ? 0 : 0}
+.param v_gate = {case == 1 ? vdd - 0.6 : 0}
 
 * SUPPLY
 Vdd VDD 0 pwl(0 0 {ramp} {vdd})

@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what we saw, its cause and the fix. Figures are from the schematic at the typical corner unless a corner is named.
+Each note gives what we saw, its cause and the fix. Figures are from the schematic, at the typical corner unless a corner is named, from `signoff sim` runs of the bench named in the note made while the fault was mended, or from the sign-off run where the note says so.
 
 ## Start-up detector tripped above the normal PTAT voltage
 - Seen: VREF 0.845 V instead of 0.75 V and a curvature of 70 mV over temperature, in the first loop run.
