@@ -12,8 +12,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     temp = float(os.environ["SIGNOFF_TEMP"])
     for code in CODES:
-        _, point = ngspice.read_wrdata(os.path.join(folder, f"window_{code}.txt"), ["ptat", "dba", "idd"])
-        reference.check_window([temp], point, f"code {code}")
+        reference.check_window_file(os.path.join(folder, f"window_{code}.txt"), temp)
 
         freq, voltage = ngspice.read_wrdata(os.path.join(folder, f"voltage_{code}.txt"), ["v", "i"], complex_values=True)
         freq_i, current = ngspice.read_wrdata(os.path.join(folder, f"current_{code}.txt"), ["v", "i"], complex_values=True)

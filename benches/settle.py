@@ -21,12 +21,6 @@ def settle(folder, name, t_start, settled_from):
     return measure.settle_time(t, data["vref"], final, tol=0.01, t_start=start) + start - t_start
 
 
-def window(folder, name, temp, settled_from):
-    t, data = ngspice.read_wrdata(os.path.join(folder, f"{name}.txt"), ["ptat", "dba", "idd"])
-    keep = t >= settled_from
-    reference.check_window(np.full(keep.sum(), temp), {k: v[keep] for k, v in data.items()}, name)
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--figure", default="settle_us")
@@ -36,7 +30,7 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     for case in args.case:
         wave, window_file, t_start, settled_from = case.split(":")
-        window(folder, window_file, temp, float(settled_from))
+        reference.check_window_file(os.path.join(folder, f"{window_file}.txt"), temp, float(settled_from))
         seconds = settle(folder, wave, float(t_start), float(settled_from))
         print(f"{args.figure} = {seconds * 1e6:.4g}")
 

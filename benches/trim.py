@@ -17,7 +17,8 @@ def main():
     for end in (0, 1, reference.CODES - 2, reference.CODES - 1, NOMINAL_CODE):
         if end not in points:
             points[end] = reference.operating_point(run, TRIM_VDD, end)
-    v_trim, temps, data = reference.temperature_sweep(run, TRIM_VDD, code, SAMPLE_STEP)
+    v_trim = points[code]["vref"]
+    temps, data = reference.temperature_sweep(run, TRIM_VDD, code, SAMPLE_STEP)
 
     target = reference.TARGET_V
     reference.report(
@@ -32,9 +33,8 @@ def main():
     )
     # steps at both ends and beside the chosen code; the first is the largest by design
     steps = sorted(c for c in points if c + 1 in points)
-    if steps:
-        step = max(abs(points[c + 1]["vref"] - points[c]["vref"]) for c in steps) / target * 100
-        print(f"step_pct = {step:.4g}")
+    step = max(abs(points[c + 1]["vref"] - points[c]["vref"]) for c in steps) / target * 100
+    print(f"step_pct = {step:.4g}")
 
 
 if __name__ == "__main__":

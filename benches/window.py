@@ -2,11 +2,9 @@ import argparse
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from loubri import ngspice, reference
+from loubri import reference
 
 
 def main():
@@ -17,12 +15,8 @@ def main():
 
     folder = os.environ["SIGNOFF_DIR"]
     temp = float(os.environ["SIGNOFF_TEMP"])
-    x, data = ngspice.read_wrdata(os.path.join(folder, args.file), ["ptat", "dba", "idd"])
-    keep = x >= args.after if args.after is not None else np.ones(x.size, dtype=bool)
-    if not keep.any():
-        raise SystemExit(f"window: no point at or after {args.after}")
-    reference.check_window(np.full(keep.sum(), temp), {key: values[keep] for key, values in data.items()}, args.file)
-    print(f"window_points = {int(keep.sum())}")
+    points = reference.check_window_file(os.path.join(folder, args.file), temp, args.after)
+    print(f"window_points = {points}")
 
 
 if __name__ == "__main__":

@@ -116,22 +116,31 @@ def search_code(run, vdd, temp=T_TRIM):
 
 
 def temperature_sweep(run, vdd, code, step=T_STEP):
-    """VREF at the trim temperature, then from -40 to 125 C."""
-    control = "\n".join([f"set temp={T_TRIM}", "op", save("trim.txt"), f"dc temp {T_LO} {T_HI} {step}", save("sweep.txt")])
+    """VREF from -40 to 125 C at one code; the trim point itself comes from the search."""
+    control = f"dc temp {T_LO} {T_HI} {step}\n{save('sweep.txt')}"
     analysis = {"title": "temperature sweep", "code": code, "control": control}
-    (_, at_trim), (temps, data) = simulate(run, "temperature", vdd, analysis, ["trim.txt", "sweep.txt"])
+    ((temps, data),) = simulate(run, "temperature", vdd, analysis, ["sweep.txt"])
     expected = np.arange(T_LO, T_HI + step / 2, step)
     if temps.size != expected.size or not np.allclose(temps, expected):
         raise ngspice.SimulationError(f"temperature sweep gave {temps.tolist()}")
-    check_window(np.array([T_TRIM]), at_trim, "trim point")
     check_window(temps, data, "temperature sweep")
-    return float(at_trim["vref"][0]), temps, data
+    return temps, data
 
 
 def check_window(temps, data, where):
     faults = measure.window_faults(temps, data["ptat"], data["dba"], data["idd"], IDD_NOMINAL)
     if faults:
         raise SystemExit(f"{where}: outside the normal-state window:\n" + "\n".join(faults[:20]))
+
+
+def check_window_file(path, temp, after=None):
+    """The window at the points a deck wrote with wrdata ptat dba idd, from x = after on."""
+    x, data = ngspice.read_wrdata(path, ["ptat", "dba", "idd"])
+    keep = x >= after if after is not None else np.ones(x.size, dtype=bool)
+    if not keep.any():
+        raise SystemExit(f"{path}: no point at or after {after}")
+    check_window(np.full(keep.sum(), temp), {key: values[keep] for key, values in data.items()}, str(path))
+    return int(keep.sum())
 
 
 # FIGURES
@@ -144,7 +153,8 @@ def mirror_ratio(data):
 
 def trim_and_drift(run, vdd):
     code, points = search_code(run, vdd)
-    v_trim, temps, data = temperature_sweep(run, vdd, code)
+    v_trim = points[code]["vref"]
+    temps, data = temperature_sweep(run, vdd, code)
     ratio = mirror_ratio(data)
     figures = {
         "code": code,
