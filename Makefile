@@ -1,8 +1,11 @@
 CONFIG := signoff/loubri.toml
+CORE_CONFIG := signoff/loubri_core.toml
 BENCHES := drift trim psrr idd startup loop opamp falsestate
 PYTHON ?= python3
+# the interpreter with the klayout module
+PYTHON_EXE ?= python3
 
-.PHONY: typical test unit signoff plots
+.PHONY: typical test unit signoff plots layout results
 
 # every bench at the typical corner, then one table; a missed row still prints its figures
 typical:
@@ -19,8 +22,18 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff:
+# the drawn core first: both configurations simulate its extracted netlist
+signoff: layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
-plots:
+layout:
+	$(PYTHON_EXE) layout/loubri_core.py
+
+plots: layout
 	$(PYTHON) doc/plots.py
+	$(PYTHON_EXE) layout/plot.py
+
+# the sign-off run's tables into doc/results.md, a generated file
+results:
+	$(PYTHON) tools/results.py

@@ -4,9 +4,9 @@
 .include loubri_startup.sp
 
 .subckt loubri VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VREF
-XCORE VDD VSS GATE A B EQB E1 VREF IB DG0 DG1 DG2 DG3 DG4 DG5 loubri_core
+XCORE VDD VSS GATE A B EQB E1 VREF IB DK0 DK1 DK2 DK3 DK4 DK5 loubri_core
 XAMP VDD VSS B A GATE IB loubri_opamp
-XTRIM VDD VSS GATE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DG0 DG1 DG2 DG3 DG4 DG5 loubri_trim
+XTRIM VDD VSS E1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DK0 DK1 DK2 DK3 DK4 DK5 loubri_trim
 XSTART VDD VSS B EQB GATE loubri_startup
 
 * OUTPUT FILTER

@@ -115,9 +115,13 @@ def trim_steps(codes, values, target):
         missing = codes[gaps[0]] + 1
         raise MeasurementError(f"codes not contiguous: {missing} missing from {codes.tolist()}")
     steps = np.diff(values)
+    # the direction is that of most steps; a flat step counts as wrong
+    direction = np.sign(np.sum(np.sign(steps)))
+    wrong = int(np.sum(np.sign(steps) != direction)) if direction != 0 else steps.size
     return {
         "max_step_pct": float(np.max(np.abs(steps)) / abs(target) * 100),
-        "monotonic": bool(np.all(steps > 0) or np.all(steps < 0)),
+        "monotonic": wrong == 0,
+        "wrong_steps": wrong,
         "range_lo_pct": float((values.min() - target) / target * 100),
         "range_hi_pct": float((values.max() - target) / target * 100),
     }
@@ -170,7 +174,9 @@ def ptat_expected(temp_c, ratio=24):
     return float(expected) if expected.ndim == 0 else expected
 
 
-def window_faults(temp_c, ptat_v, dv_ba, idd_a, idd_nominal_a, ratio=24, ptat_tol=0.15, dv_max=1e-3):
+# dv_max only catches a railed loop: 10 mV is beyond 6 sigma of the offset;
+# the PTAT voltage and the supply current tell the false states apart
+def window_faults(temp_c, ptat_v, dv_ba, idd_a, idd_nominal_a, ratio=24, ptat_tol=0.15, dv_max=10e-3):
     """Faults of each point against the normal-state window."""
     ratio = _scalar("ratio", ratio)
     idd_nominal_a = _scalar("idd_nominal_a", idd_nominal_a)
@@ -224,7 +230,7 @@ def window_faults(temp_c, ptat_v, dv_ba, idd_a, idd_nominal_a, ratio=24, ptat_to
     return faults
 
 
-def check_window(temp_c, ptat_v, dv_ba, idd_a, idd_nominal_a, ratio=24, ptat_tol=0.15, dv_max=1e-3):
+def check_window(temp_c, ptat_v, dv_ba, idd_a, idd_nominal_a, ratio=24, ptat_tol=0.15, dv_max=10e-3):
     """Raise WindowError listing every window fault."""
     faults = window_faults(temp_c, ptat_v, dv_ba, idd_a, idd_nominal_a, ratio, ptat_tol, dv_max)
     if faults:
@@ -284,31 +290,25 @@ def loop_margins(freq, gain):
     return phase_margin, crossover, gain_margin
 
 
-# TRIM SEARCH
-def search_code(vref_of_code, target, bits=6):
-    """The code whose output is nearest target, for an output that falls as the code rises.
+# MISMATCH BUDGET
+def budget(base, moved, steps, sigmas):
+    """Each source's share of the untrimmed spread.
 
-    Successive approximation from the MSB, then both neighbours of the result; returns
-    (code, {code: value}) with every point that was asked for.
+    base: output with nothing moved; moved[source]: output with that source moved by
+    steps[source]; sigmas[source]: the source's sigma in the same unit as its step.
+    Returns ({source: (sensitivity per unit step, sigma share)}, root sum of squares).
     """
-    points = {}
-
-    def value(code):
-        if code not in points:
-            measured = _scalar(f"value at code {code}", vref_of_code(code))
-            points[code] = measured
-        return points[code]
-
-    code = 0
-    for bit in reversed(range(bits)):
-        trial = code | (1 << bit)
-        if value(trial) >= target:
-            code = trial
-    for neighbour in (code - 1, code, code + 1):
-        if 0 <= neighbour < 2**bits:
-            value(neighbour)
-    codes = sorted(points)
-    if points[codes[-1]] >= points[codes[0]]:
-        raise MeasurementError(f"search: output does not fall with the code ({points[codes[0]]:g} at {codes[0]}, {points[codes[-1]]:g} at {codes[-1]})")
-    best, _, _ = pick_code(codes, [points[c] for c in codes], target)
-    return best, points
+    base = _scalar("base", base)
+    shares = {}
+    for source, value in moved.items():
+        if source not in steps or source not in sigmas:
+            raise MeasurementError(f"budget: no step or sigma for {source}")
+        step = _scalar(f"step of {source}", steps[source])
+        if step == 0:
+            raise MeasurementError(f"budget: zero step for {source}")
+        sensitivity = (_scalar(f"output with {source} moved", value) - base) / step
+        shares[source] = (sensitivity, abs(sensitivity) * _scalar(f"sigma of {source}", sigmas[source]))
+    if not shares:
+        raise MeasurementError("budget: no source")
+    total = float(np.sqrt(sum(share ** 2 for _, share in shares.values())))
+    return shares, total

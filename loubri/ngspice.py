@@ -37,10 +37,6 @@ _FAILURE = re.compile("|".join(f"(?:{pattern})" for pattern in FAILURE_PATTERNS)
 _NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 _NONFINITE = r"[+-]?(?:nan|inf|infinity)"
 _VALUE = re.compile(rf"(?:{_NUMBER}|{_NONFINITE})", re.IGNORECASE)
-_ASSIGNMENT = re.compile(r"^\s*([^\s=]+)\s*=\s*(.*?)\s*$")
-_VALUE_AND_REST = re.compile(r"(\S*)(.*)")
-# meas appends "at= x", "from= a to= b", "targ= t trig= t"
-_MEAS_SUFFIX = re.compile(rf"^(?:\s+[a-z]+=\s*(?:{_NUMBER}|{_NONFINITE}))*$", re.IGNORECASE)
 
 
 # RUNNING
@@ -86,48 +82,13 @@ def run(deck, workdir):
 
 
 # PARSING
-def _parse_value(token):
+def parse_value(token):
     if not _VALUE.fullmatch(token):
         return None
     return float(token)
 
 
-def figures(text, names=None):
-    """Figures printed as `name = number`, keyed by lower-case name."""
-    if isinstance(names, str):
-        names = [names]
-    wanted = None if names is None else [name.strip().lower() for name in names]
-    found = {}
-    for line in text.splitlines():
-        assignment = _ASSIGNMENT.match(line)
-        if assignment is None:
-            continue
-        name = assignment.group(1).lower()
-        value_text, rest = _VALUE_AND_REST.match(assignment.group(2)).groups()
-        value = _parse_value(value_text)
-        is_figure = value is not None and _MEAS_SUFFIX.match(rest) is not None
-        if wanted is not None and name in wanted:
-            if not is_figure:
-                raise SimulationError(f"figure {name}: unparsed line {line.strip()!r}")
-        elif wanted is not None or not is_figure:
-            continue
-        found.setdefault(name, []).append((value, line.strip()))
-
-    result = {}
-    for name in wanted if wanted is not None else list(found):
-        if name not in found:
-            raise SimulationError(f"figure {name}: missing from output")
-        values = found[name]
-        first, line = values[0]
-        if not math.isfinite(first):
-            raise SimulationError(f"figure {name}: not a finite number in {line!r}")
-        if any(value != first for value, _ in values[1:]):
-            listed = ", ".join(repr(value) for value, _ in values)
-            raise SimulationError(f"figure {name}: conflicting values {listed}")
-        result[name] = first
-    return result
-
-
+# WRDATA
 def read_wrdata(path, names, complex_values=False):
     """Columns of a wrdata file: (x, {name: y})."""
     path = Path(path)
@@ -144,7 +105,7 @@ def read_wrdata(path, names, complex_values=False):
         if not line.strip():
             continue
         tokens = line.split()
-        values = [_parse_value(token) for token in tokens]
+        values = [parse_value(token) for token in tokens]
         if len(tokens) != columns or any(value is None for value in values):
             raise SimulationError(
                 f"{path.name} line {number}: expected {columns} numbers, got {line.strip()!r}"

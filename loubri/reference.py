@@ -9,6 +9,8 @@ from loubri import measure, ngspice
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_V = 0.75
 CODES = 64
+# the code at the middle of the trim range
+NOMINAL_CODE = 31
 T_TRIM = 27.0
 T_LO, T_HI, T_STEP = -40.0, 125.0, 5.0
 # design supply current: the normal-state window allows twice this
@@ -37,10 +39,32 @@ class Run:
                 raise SystemExit(f"missing {path}")
 
 
-def top_cell():
+def top_cell(text=None):
     """The top subcircuit without its includes: signoff supplies the leaf cells."""
-    text = (ROOT / "cells" / "loubri.sp").read_text()
+    if text is None:
+        text = (ROOT / "cells" / "loubri.sp").read_text()
     lines = [line for line in text.splitlines() if not re.match(r"\s*\.include\b", line, re.I)]
+    return "\n".join(lines) + "\n"
+
+
+def loop_top(text=None):
+    """The top as loubri_loop, the op-amp output on port GDRIVE and GATE a port, for a probe between them."""
+    lines = top_cell(text).splitlines()
+    heads = [k for k, line in enumerate(lines) if re.match(r"\s*\.subckt\s+loubri\s", line, re.I)]
+    ends = [k for k, line in enumerate(lines) if re.match(r"\s*\.ends\s+loubri\s*$", line, re.I)]
+    amps = [k for k, line in enumerate(lines) if re.match(r"\s*XAMP\s", line, re.I)]
+    if len(heads) != 1 or len(ends) != 1 or len(amps) != 1:
+        raise SystemExit("top cell: expected one .subckt loubri, one .ends loubri and one XAMP line")
+    amp = lines[amps[0]].split()
+    # XAMP VDD VSS INP INN OUT IB loubri_opamp
+    if len(amp) != 8 or amp[-1].lower() != "loubri_opamp" or amp[5].upper() != "GATE":
+        raise SystemExit(f"top cell: XAMP line not as expected: {lines[amps[0]].strip()!r}")
+    amp[5] = "GDRIVE"
+    lines[amps[0]] = " ".join(amp)
+    head = lines[heads[0]].split()
+    head[1] = "loubri_loop"
+    lines[heads[0]] = " ".join(head + ["GDRIVE", "GATE"])
+    lines[ends[0]] = ".ends loubri_loop"
     return "\n".join(lines) + "\n"
 
 
@@ -61,7 +85,7 @@ Vdd VDD 0 {vdd}
 XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VREF loubri
 * follow-on buffer input
 CL VREF 0 0.5p
-
+{analysis.get('netlist', '')}
 * ppm-level figures: the default reltol leaves 0.1% in every DC point
 .option reltol=1e-5
 
@@ -91,39 +115,97 @@ def simulate(run, name, vdd, analysis, files):
 
 
 # SWEEPS
+# nodes that the code sets, left to the solver in a code sweep
+_CODE_NODES = re.compile(r"^(tp\d|trim\d|xdut\.xtrim\.)", re.I)
+_NODE_NAME = re.compile(r"^[a-z0-9_.]+$", re.I)
+_PRINTED = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
+
+def parse_nodes(text):
+    """Node voltages from ngspice's 'print all' at an operating point.
+
+    Branch currents and device internals (names with '#') are left out, and so are the
+    nodes that the code sets, so that the result serves as .nodeset at any code.
+    """
+    nodes = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = _PRINTED.match(line)
+        if not match:
+            raise ngspice.SimulationError(f"node list: unparsed line {line.strip()!r}")
+        name, token = match.groups()
+        value = ngspice.parse_value(token)
+        if value is None or not np.isfinite(value):
+            raise ngspice.SimulationError(f"node list: {name} = {token!r} is not a number")
+        if "#" in name or not _NODE_NAME.match(name) or _CODE_NODES.match(name):
+            continue
+        nodes[name.lower()] = value
+    for needed in ("vref", "xdut.gate", "xdut.a", "xdut.b"):
+        if needed not in nodes:
+            raise ngspice.SimulationError(f"node list: no {needed}")
+    return nodes
+
+
 def operating_point(run, vdd, code, temp=T_TRIM):
-    """One DC point at a code; each is solved from scratch, so each shows where the start-up leaves it."""
-    analysis = {"title": f"code {code}", "code": code, "control": f"set temp={temp}\nop\n{save(f'code{code}.txt')}"}
+    """One DC point at a code, solved from scratch, so it shows where the start-up leaves it.
+
+    Returns the point's figures and every node voltage, for a code sweep's .nodeset.
+    """
+    control = f"set temp={temp}\nop\n{save(f'code{code}.txt')}\nset width=1000\nprint all > nodes{code}.txt"
+    analysis = {"title": f"code {code}", "code": code, "control": control}
     ((_, data),) = simulate(run, f"code{code}", vdd, analysis, [f"code{code}.txt"])
     check_window(np.array([temp]), data, f"code {code}")
-    return {key: float(values[0]) for key, values in data.items()}
+    path = run.folder / f"nodes{code}.txt"
+    if not path.is_file():
+        raise ngspice.SimulationError(f"code {code}: no node list {path}")
+    point = {key: float(values[0]) for key, values in data.items()}
+    return point, parse_nodes(path.read_text())
 
 
-def search_code(run, vdd, temp=T_TRIM):
-    """The code nearest TARGET_V, with the DC points it used.
+def code_sweep(run, vdd, nodes, temp=T_TRIM):
+    """Every code's DC point in one session.
 
-    DC points are solved one by one rather than swept, because a sweep that flips trim
-    inverters falls back to gmin stepping at nearly every point.
+    A point solved from scratch falls back to gmin stepping, about 3 s each; with the
+    nodes of one solved point as .nodeset, Newton converges at every code directly.
+    The .nodeset only starts the solver: each point is checked against the window.
     """
-    points = {}
+    lines = [f"set temp={temp}"]
+    for code in range(CODES):
+        lines += [f"alter vtrim{bit} = {vdd * ((code >> bit) & 1)}" for bit in range(6)]
+        lines += ["op", save(f"sweep_code{code}.txt")]
+    analysis = {"title": "code sweep", "code": 0, "netlist": nodeset_lines(nodes), "control": "\n".join(lines)}
+    files = [f"sweep_code{code}.txt" for code in range(CODES)]
+    results = simulate(run, "codes", vdd, analysis, files)
+    sweep = {name: [] for name in VECTORS}
+    for code, (_, data) in enumerate(results):
+        check_window(np.array([temp]), data, f"code sweep, code {code}")
+        for name in VECTORS:
+            sweep[name].append(float(data[name][0]))
+    return np.arange(CODES), {name: np.array(values) for name, values in sweep.items()}
 
-    def vref(code):
-        points[code] = operating_point(run, vdd, code, temp)
-        return points[code]["vref"]
 
-    code, _ = measure.search_code(vref, TARGET_V)
-    return code, points
+def nodeset_lines(nodes):
+    return "".join(f".nodeset v({name})={value:.9g}\n" for name, value in sorted(nodes.items()))
 
 
-def temperature_sweep(run, vdd, code, step=T_STEP):
-    """VREF from -40 to 125 C at one code; the trim point itself comes from the search."""
-    control = f"dc temp {T_LO} {T_HI} {step}\n{save('sweep.txt')}"
-    analysis = {"title": "temperature sweep", "code": code, "control": control}
-    ((temps, data),) = simulate(run, "temperature", vdd, analysis, ["sweep.txt"])
-    expected = np.arange(T_LO, T_HI + step / 2, step)
-    if temps.size != expected.size or not np.allclose(temps, expected):
-        raise ngspice.SimulationError(f"temperature sweep gave {temps.tolist()}")
+def temperature_sweep(run, vdd, code, nodes, step=T_STEP):
+    """VREF from -40 to 125 C at one code, one DC point a temperature.
+
+    ngspice's dc temp solves each point from scratch through gmin stepping, about 4 s a
+    point; the nodes of the 27 C point as .nodeset take most points straight to Newton.
+    """
+    temps = np.arange(T_LO, T_HI + step / 2, step)
+    lines = []
+    for k, temp in enumerate(temps):
+        lines += [f"set temp={temp:g}", "op", save(f"temp{k}.txt")]
+    analysis = {"title": "temperature sweep", "code": code, "netlist": nodeset_lines(nodes), "control": "\n".join(lines)}
+    results = simulate(run, "temperature", vdd, analysis, [f"temp{k}.txt" for k in range(temps.size)])
+    data = {name: np.array([float(point[name][0]) for _, point in results]) for name in VECTORS}
     check_window(temps, data, "temperature sweep")
+    # the whole sweep in wrdata's layout, for the plots
+    rows = (" ".join(f"{t:.6e} {data[name][k]:.10e}" for name in VECTORS) for k, t in enumerate(temps))
+    (run.folder / "sweep.txt").write_text("\n".join(rows) + "\n")
     return temps, data
 
 
@@ -151,10 +233,18 @@ def mirror_ratio(data):
     return i_out / i_b
 
 
-def trim_and_drift(run, vdd):
-    code, points = search_code(run, vdd)
-    v_trim = points[code]["vref"]
-    temps, data = temperature_sweep(run, vdd, code)
+def trim(run, vdd):
+    """The nominal code solved from scratch, then every code: (code, start point, nodes, codes, sweep)."""
+    start, nodes = operating_point(run, vdd, NOMINAL_CODE)
+    codes, sweep = code_sweep(run, vdd, nodes)
+    code, _, _ = measure.pick_code(codes, sweep["vref"], TARGET_V)
+    return code, start, nodes, codes, sweep
+
+
+def trim_and_drift(run, vdd, step=T_STEP):
+    code, start, nodes, codes, sweep = trim(run, vdd)
+    v_trim = float(sweep["vref"][code])
+    temps, data = temperature_sweep(run, vdd, code, nodes, step)
     ratio = mirror_ratio(data)
     figures = {
         "code": code,
@@ -162,7 +252,7 @@ def trim_and_drift(run, vdd):
         "drift_ppm_per_c": measure.box_drift_ppm_per_c(temps, data["vref"], v_trim, T_LO, T_HI),
         "mirror_ratio_change_pct": (ratio.max() - ratio.min()) / ratio.mean() * 100,
     }
-    return figures, points, temps, data
+    return figures, start, codes, sweep
 
 
 def report(figures):

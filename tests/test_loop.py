@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from loubri import reference
 from loubri.measure import MeasurementError, loop_gain_tian, loop_margins
 
 
@@ -105,3 +106,27 @@ def test_unsorted_frequency_fails():
     freq = np.logspace(0, 8, 801)[::-1]
     with pytest.raises(MeasurementError):
         loop_margins(freq, two_pole(freq, 1e3, 1e2, 1e5))
+
+
+# TOP WITH THE PROBE
+def test_loop_top_moves_the_amplifier_output():
+    top = reference.loop_top()
+    assert ".subckt loubri_loop VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VREF GDRIVE GATE" in top
+    assert "XAMP VDD VSS B A GDRIVE IB loubri_opamp" in top
+    # one GATE leaves the XAMP line, one joins the port list
+    assert top.count("GATE") == reference.top_cell().count("GATE")
+    assert ".ends loubri_loop" in top and ".include" not in top
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "",
+        ".subckt loubri VDD VSS VREF\nXAMP VDD VSS B A OUT IB loubri_opamp\n.ends loubri\n",
+        ".subckt loubri VDD VSS VREF\nXAMP VDD VSS B A GATE loubri_opamp\n.ends loubri\n",
+        ".subckt loubri VDD VSS VREF\nR1 VREF VSS 1k\n.ends loubri\n",
+    ],
+)
+def test_loop_top_garbled_top_fails(text):
+    with pytest.raises(SystemExit):
+        reference.loop_top(text)

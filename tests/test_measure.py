@@ -13,6 +13,7 @@ from loubri.measure import (
     ptat_expected,
     settle_time,
     trim_steps,
+    budget,
     window_faults,
 )
 
@@ -145,6 +146,17 @@ def test_trim_steps_monotonic_either_way():
     assert trim_steps([0, 1, 2, 3], [0.70, 0.72, 0.72, 0.73], 0.75)["monotonic"] is False
 
 
+def test_trim_steps_wrong_steps_counted():
+    # a swapped MSB: the range falls overall, one carry rises by a large step
+    falling = [0.80, 0.79, 0.78, 0.77, 0.76]
+    assert trim_steps(range(5), falling, 0.75)["wrong_steps"] == 0
+    assert trim_steps(range(5), [0.78, 0.77, 0.80, 0.79, 0.76], 0.75)["wrong_steps"] == 1
+    assert trim_steps(range(5), [0.76, 0.77, 0.74, 0.78, 0.80], 0.75)["wrong_steps"] == 1
+    assert trim_steps(range(3), [0.75, 0.75, 0.75], 0.75)["wrong_steps"] == 2
+    # the ends rise, most steps fall: one wrong step, not three
+    assert trim_steps(range(5), [0.70, 0.69, 0.68, 0.67, 0.80], 0.75)["wrong_steps"] == 1
+
+
 def test_trim_steps_unsorted_codes():
     sorted_result = trim_steps([0, 1, 2, 3], [0.70, 0.72, 0.71, 0.73], 0.75)
     shuffled_result = trim_steps([2, 0, 3, 1], [0.71, 0.70, 0.73, 0.72], 0.75)
@@ -267,10 +279,31 @@ def test_window_resistor_only_fails():
     assert len(faults) == 1 and "PTAT" in faults[0]
 
 
-@pytest.mark.parametrize("dv", [2e-3, -2e-3, 1e-3])
+@pytest.mark.parametrize("dv", [20e-3, -20e-3, 10e-3])
 def test_window_branch_mismatch_fails(dv):
     faults = window_faults(27.0, PTAT_27, dv, 21.3e-6, IDD_NOMINAL)
     assert len(faults) == 1 and "V(B)-V(A)" in faults[0]
+
+
+def test_window_railed_point_fails():
+    # loop railed: GATE at VDD, A near a VBE, B pulled low by the start-up sink
+    faults = window_faults(27.0, 0.3, -0.45, 2e-6, IDD_NOMINAL)
+    assert len(faults) == 2
+    assert "PTAT" in faults[0] and "V(B)-V(A)" in faults[1]
+
+
+def test_window_gate_low_point_fails():
+    # GATE at ground: every mirror unit fully on, current and PTAT far too high
+    faults = window_faults(-40.0, 0.21, 1.5e-3, 87e-6, IDD_NOMINAL)
+    assert len(faults) == 2
+    assert "PTAT" in faults[0] and "supply current" in faults[1]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_window_three_sigma_offset_passes(sign):
+    # 3 sigma of the offset before it was sized (1.19 mV), either sign
+    assert window_faults(125.0, ptat_expected(125.0), sign * 3.6e-3, 23e-6, IDD_NOMINAL) == []
+    assert window_faults(-40.0, ptat_expected(-40.0), sign * 3.6e-3, 19e-6, IDD_NOMINAL) == []
 
 
 def test_window_ptat_tolerance_both_sides():
@@ -323,3 +356,33 @@ def test_window_bad_shape_fails(temps, ptats):
 def test_window_bad_nominal_fails(nominal):
     with pytest.raises(MeasurementError):
         window_faults(27.0, PTAT_27, 0.0, 21.3e-6, nominal)
+
+
+# MISMATCH BUDGET
+def test_budget_known_answer():
+    shares, total = budget(0.75, {"mb": 0.7523, "r0b": 0.7420}, {"mb": 1.0, "r0b": 0.5}, {"mb": 0.8, "r0b": 0.1})
+    assert shares["mb"][0] == pytest.approx(0.0023, rel=1e-9)
+    assert shares["r0b"][0] == pytest.approx(-0.016, rel=1e-9)
+    assert shares["mb"][1] == pytest.approx(0.00184, rel=1e-9)
+    assert shares["r0b"][1] == pytest.approx(0.0016, rel=1e-9)
+    assert total == pytest.approx(math.hypot(0.00184, 0.0016), rel=1e-9)
+
+
+def test_budget_sign_of_step():
+    up, _ = budget(0.75, {"x": 0.76}, {"x": 1.0}, {"x": 1.0})
+    down, _ = budget(0.75, {"x": 0.76}, {"x": -1.0}, {"x": 1.0})
+    assert up["x"][0] == pytest.approx(0.01) and down["x"][0] == pytest.approx(-0.01)
+
+
+@pytest.mark.parametrize(
+    "moved, steps, sigmas",
+    [
+        ({"x": 0.76}, {"x": 0.0}, {"x": 1.0}),
+        ({"x": float("nan")}, {"x": 1.0}, {"x": 1.0}),
+        ({"x": 0.76}, {}, {"x": 1.0}),
+        ({}, {}, {}),
+    ],
+)
+def test_budget_garbled_fails(moved, steps, sigmas):
+    with pytest.raises(MeasurementError):
+        budget(0.75, moved, steps, sigmas)

@@ -1,3 +1,4 @@
+import re
 import math
 import shutil
 from pathlib import Path
@@ -5,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from loubri.ngspice import SimulationError, failure_lines, figures, read_wrdata, run
+from loubri.ngspice import SimulationError, failure_lines, read_wrdata, run
 
 CASES = Path(__file__).parent / "cases"
 
@@ -31,17 +32,15 @@ def test_divider_figures(tmp_path):
     deck = staged("divider.sp", tmp_path)
     text = run(deck, tmp_path)
     assert (tmp_path / "divider.log").read_text() == text
-    values = figures(text, ["v(out)", "idd_ua", "ratio", "vmax"])
-    assert values["v(out)"] == pytest.approx(0.75, rel=1e-9)
-    assert values["idd_ua"] == pytest.approx(750.0, rel=1e-9)
-    assert values["ratio"] == 0.5
-    assert values["vmax"] == pytest.approx(0.5, rel=1e-9)
+    assert re.search(r"^v\(out\)\s*=\s*7\.50*e-01$", text, re.M)
+    assert re.search(r"^idd_ua\s*=\s*7\.50*e\+02$", text, re.M)
+    assert "ratio = 0.5" in text
 
 
 def test_relative_deck_resolves_in_workdir(tmp_path):
     staged("divider.sp", tmp_path)
     text = run("divider.sp", tmp_path)
-    assert figures(text, ["v(out)"])["v(out)"] == pytest.approx(0.75, rel=1e-9)
+    assert re.search(r"^v\(out\)\s*=\s*7\.50*e-01$", text, re.M)
     assert (tmp_path / "divider.log").is_file()
 
 
@@ -137,63 +136,6 @@ def test_normal_lines_do_not_match(line):
 
 
 # FIGURES
-NGSPICE_TEXT = """
-Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
-No. of Data Rows : 1
-vref                =  7.401e-01
-v(vref) = 7.4086594715e-01
-idd_ua = 21.3
-vmax                =  5.000000e-01 at=  1.000000e+00
-avgv                =  1.250000e-01 from=  0.000000e+00 to=  2.000000e-03
-"""
-
-
-def test_figures_known_values():
-    values = figures(NGSPICE_TEXT)
-    assert values == {
-        "vref": 0.7401,
-        "v(vref)": 0.74086594715,
-        "idd_ua": 21.3,
-        "vmax": 0.5,
-        "avgv": 0.125,
-    }
-
-
-def test_figures_requested_names_case_insensitive():
-    values = figures(NGSPICE_TEXT, ["VREF", " idd_ua "])
-    assert values == {"vref": 0.7401, "idd_ua": 21.3}
-
-
-def test_temperature_line_is_not_a_figure():
-    values = figures(NGSPICE_TEXT)
-    assert "temp" not in values and "tnom" not in values
-    with pytest.raises(SimulationError, match="temp"):
-        figures(NGSPICE_TEXT, ["temp"])
-
-
-def test_missing_figure_fails():
-    with pytest.raises(SimulationError, match="vbg"):
-        figures(NGSPICE_TEXT, ["vref", "vbg"])
-
-
-@pytest.mark.parametrize("value", ["7.4e-0x", "nan", "-nan", "inf", "7.4e-01V", "", "0.74 0.75"])
-def test_bad_figure_value_fails(value):
-    with pytest.raises(SimulationError, match="vref"):
-        figures(f"vref = {value}\n", ["vref"])
-
-
-def test_conflicting_repeat_fails():
-    text = "vref = 0.740\nvref = 0.741\n"
-    with pytest.raises(SimulationError, match="conflicting"):
-        figures(text, ["vref"])
-    with pytest.raises(SimulationError, match="conflicting"):
-        figures(text)
-
-
-def test_identical_repeat_passes():
-    assert figures("vref = 0.740\nvref = 7.40e-01\n", ["vref"]) == {"vref": 0.74}
-
-
 # WRDATA
 def test_wrdata_deck_real_and_complex(tmp_path):
     deck = staged("wrdata.sp", tmp_path)

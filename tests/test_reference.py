@@ -1,0 +1,55 @@
+
+import numpy as np
+import pytest
+
+from loubri.ngspice import SimulationError
+from loubri.reference import UNITS_R0, UNITS_RD, UNITS_ROUT, UNITS_RP, mirror_ratio, parse_nodes
+
+
+# MIRROR RATIO
+def node_voltages(ratio):
+    vb, ve1, ptat = 0.69, 0.688, 0.083
+    i_b = vb / UNITS_R0 + (vb - ve1) / UNITS_RD + ptat / UNITS_RP
+    return {
+        "vref": np.array([ratio * i_b * UNITS_ROUT]),
+        "vb": np.array([vb]),
+        "ve1": np.array([ve1]),
+        "ptat": np.array([ptat]),
+    }
+
+
+@pytest.mark.parametrize("ratio", [1.0, 1.002, 0.5])
+def test_mirror_ratio_known_answer(ratio):
+    assert mirror_ratio(node_voltages(ratio))[0] == pytest.approx(ratio, rel=1e-12)
+
+
+# NODE LIST
+PRINTED = """vref = 7.496748e-01
+xdut.gate = 8.312000e-01
+xdut.a = 6.867694e-01
+xdut.b = 6.867900e-01
+tp0 = 1.800000e+00
+trim3 = 1.800000e+00
+xdut.xtrim.t0 = 0.000000e+00
+vdd#branch = -2.276909e-05
+m.xdut.xamp.xcn1.msky130_fd_pr__nfet_01v8#body = 1.106980e-13
+"""
+
+
+def test_nodes_known_answer():
+    nodes = parse_nodes(PRINTED)
+    assert nodes == {"vref": 0.7496748, "xdut.gate": 0.8312, "xdut.a": 0.6867694, "xdut.b": 0.68679}
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        PRINTED + "xdut.e1 7.1e-01 volts\n",
+        PRINTED.replace("xdut.a = 6.867694e-01", "xdut.a = nan"),
+        PRINTED.replace("vref = 7.496748e-01\n", ""),
+        "",
+    ],
+)
+def test_nodes_garbled_fail(text):
+    with pytest.raises(SimulationError):
+        parse_nodes(text)

@@ -43,9 +43,10 @@ Each note gives what we saw, its cause and the fix. Figures are from the schemat
 - Fix: the sweep benches set reltol to 1e-5.
 
 ## DC sweeps of the code fell back to gmin stepping
-- Seen: a 64-code sweep took seven minutes; almost every point needed gmin stepping, with ngbehavior=hsa as signoff sets it.
-- Cause: each code step flips trim inverters, and a DC sweep point that starts from the last solution fails Newton under this behaviour.
-- Fix: the trim search solves one DC point per code, by successive approximation and both neighbours (8 to 9 points), and each point is checked against the normal-state window.
+- Seen: a 64-code sweep took seven minutes; almost every point needed gmin stepping, with ngbehavior=hsa as signoff sets it. A DC sweep of temperature did the same (34 points in 132 s on the extracted core).
+- Cause: ngspice solves each point of these sweeps from scratch, and Newton from scratch fails on this circuit; gmin stepping then takes 3 to 4 s a point.
+- First fix: a successive-approximation search of 8 to 9 DC points, each from scratch.
+- Fix now: one DC point at the nominal code is solved from scratch and checked against the normal-state window; its node voltages, less the trim pins and the trim cell's nodes, go into .nodeset for a sweep of all 64 codes and for the temperature points, one op a point. Newton converges directly at nearly every point. The trim bench at one corner went from 236 s to 43 s (tt, extracted core), and every code and temperature point is still checked against the window.
 
 ## Op-amp offset over the 1 mV window with mismatch
 The budget is 0.4 mV sigma, and the normal-state window asks for abs(V(B) - V(A)) under 1 mV at every point. Offsets below are from the opamp bench on its replica load, 20 mismatch samples at tt; phase margins from the loop bench at tt.
@@ -66,3 +67,13 @@ The budget is 0.4 mV sigma, and the normal-state window asks for abs(V(B) - V(A)
 - Seen: 50.0 us at ss_cold and 27 C in the sign-off run (design figure 30 us); VREF overshoots to about 1.75 V at 25 us, with a surge of 143 uA of supply current, then falls with the Rout*Cout time constant.
 - Cause, from the start-up bench's waveforms: the core sits near a PTAT voltage of 62 mV, close to the detector's trip, for about 10 us; the B sink then drives the op-amp to pull GATE to the rail until the detector trips.
 - Fix: not made yet. The row is met, so it is not in the pending list; a larger Cout, which the PSRR at 100 kHz wants, depends on this fix.
+
+## Trim step compressed by the DAC's degeneration
+- Seen: with the mirror, bias and DAC units degenerated alike (one shared resistor string under all 48 + TRIM DAC units), the trim step fell from 0.235% to 0.07%, and the range with it.
+- Cause: the DAC's units shared one source node, so each added unit lowered the source voltage of all of them; the degeneration took back most of every step.
+- Fix: a steered DAC. Every unit is always on, into Q1 (56 fixed units and the selected bits) or into a dump to ground, so the shared source node carries the same current at every code. The binary units are 0.75, 1.5, 3, 6, 12 and 24 units (bits 0 and 1 as series stacks). Range +4.3% to -3.6% at tt, steps 0.094 to 0.18%, monotonic, nominal code 31 (trim bench, tt, extracted core).
+
+## Steering switch into E1 starved at ss_cold
+- Seen: at ss_cold, the first steered DAC's switches into E1 did not pass the bits' current in full, so the code sweep there lost range.
+- Cause: the switches into E1 were nfet_01v8 with their gate at VDD and their source at E1 (about 0.75 V cold); at ss, -40 C and 1.62 V their overdrive was nearly gone.
+- Fix: the E1 switches are nfet_01v8_lvt, L=1 um against leakage when hot; the dump switches to ground stay nfet_01v8.
