@@ -1,11 +1,14 @@
 CONFIG := signoff/loubri.toml
 CORE_CONFIG := signoff/loubri_core.toml
 BENCHES := drift trim psrr idd startup loop opamp falsestate
+CROSSING_CONFIG := crossings/crossings.toml
+CROSSINGS := ss_cold_hv ff_hot_lv ss_low_rc ff_high_rc
+CROSSING_BENCHES := opamp idd psrr startup loop falsestate drift trim
 PYTHON ?= python3
 # the interpreter with the klayout module
 PYTHON_EXE ?= python3
 
-.PHONY: typical test unit signoff plots layout results
+.PHONY: typical test unit signoff plots layout results crossings
 
 # every bench at the typical corner, then one table; a missed row still prints its figures
 typical:
@@ -16,6 +19,21 @@ typical:
 		grep "^$$bench tt" build/typical.$$bench.log >> build/typical.txt || { cat build/typical.$$bench.log; exit 1; }; \
 	done
 	@$(PYTHON) tools/typical_table.py build/typical.txt
+
+# every bench once at each corner between the specification's ranges, nominal only, then one table
+# signoff sim exits 1 on a missed row or a run that gave no value; the table shows both
+crossings: layout
+	@rm -rf build/crossings
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+		echo "crossing $$corner"; \
+		signoff sim -j 2 $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 \
+			|| [ $$? -eq 1 ] || { cat build/crossings/$$corner.log; exit 1; }; \
+	done
+	@$(PYTHON) tools/crossings_table.py $(CROSSING_CONFIG) build/crossings \
+		--corners $(CROSSINGS) --benches $(CROSSING_BENCHES) > build/crossings/table.md
+	@cat build/crossings/table.md
 
 test: unit signoff
 
