@@ -75,6 +75,7 @@ Design figures of the same run, held by the project's own rows:
 - `make typical` runs every bench at the typical corner and prints a table of its figures.
 - `make test` runs the unit tests of the measurement code, draws the core (`make layout`), then `signoff run` on signoff/loubri_core.toml and signoff/loubri.toml.
 - `make results` writes doc/results.md from the last sign-off run; `make plots` remakes the PNGs.
+- `make crossings` runs every bench once, nominal only, at the four corners between the specification's ranges (crossings/crossings.toml), outside CI, and writes build/crossings/table.md; doc/crossings.md keeps the result.
 
 The project needs `signoff`, the sign-off tool installed on the machine, together with ngspice 45 and the SKY130 kit under PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in signoff/pending, which `.ci/run` prints; the open items are listed there with their reasons.
 
