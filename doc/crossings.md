@@ -19,7 +19,7 @@ Rows with temperatures (PSRR, start-up, phase margin, false states) ran at -40, 
 
 ## Results
 
-Every figure is from one run of `make crossings` at commit e5ee1f2 on 2026-12-25 (34 minutes), with the extracted core (C only) and the op-amp, trim and start-up cells as schematics. Each cell gives the worst value over the temperatures of the row.
+Every figure is from one run of `make crossings` at commit e5ee1f2 on 2026-12-25 (34 minutes), with the extracted core (C only) and the op-amp, trim and start-up cells as schematics. Each entry gives the worst value over the temperatures of the row.
 
 | row | limit | ss_cold_hv | ff_hot_lv | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|
