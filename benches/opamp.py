@@ -10,6 +10,29 @@ from loubri import measure, ngspice, reference
 T_LO, T_HI, T_STEP = -40.0, 125.0, 5.0
 
 
+# REPLICA UNITS
+def units(drain, source, count, name):
+    """Core mirror units, W=0.5u L=8u, each its own device."""
+    return "".join(
+        f"X{name}_{k} {drain} GATE {source} VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 "
+        "ad=0.145 as=0.145 pd=1.58 ps=1.58\n"
+        for k in range(1, count + 1)
+    )
+
+
+def string(top, bottom, count, name):
+    """Core resistor units, w=1u l=30u, in series from top to bottom."""
+    nodes = [top] + [f"{name.lower()}_{k}" for k in range(1, count)] + [bottom]
+    return "".join(
+        f"X{name}_{k} {nodes[k - 1]} {nodes[k]} 0 sky130_fd_pr__res_high_po w=1 l=30\n" for k in range(1, count + 1)
+    )
+
+
+def replica_side(drain, source):
+    """One degenerated mirror group of the core: 48 units over 10 resistor units."""
+    return units(drain, source, 48, f"M{drain}") + string("VDD", source, 10, f"RS{drain}")
+
+
 def deck(run, control):
     return f"""loubri op-amp on a replica load
 .include {run.header}
@@ -27,16 +50,16 @@ XQCM 0 0 INN sky130_fd_pr__pnp_05v5_W3p40L3p40
 XAMP VDD 0 INP INN GATE IB loubri_opamp
 
 * REPLICA LOAD
-* one mirror side into 20 resistor units closes the loop; two more sides load GATE
-XMR P GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=8 nf=48 ad=6.96 as=6.96 pd=75.8 ps=75.8
-{''.join(f"XRR{k} {'P' if k == 1 else f'r{k - 1}'} {'0' if k == 20 else f'r{k}'} 0 sky130_fd_pr__res_high_po w=1 l=30{chr(10)}" for k in range(1, 21))}
-XML1 D1 GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=8 nf=48 ad=6.96 as=6.96 pd=75.8 ps=75.8
-XML2 D2 GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=8 nf=48 ad=6.96 as=6.96 pd=75.8 ps=75.8
-XRL1 D1 0 0 sky130_fd_pr__res_high_po w=1 l=600
-XRL2 D2 0 0 sky130_fd_pr__res_high_po w=1 l=600
-* op-amp bias as in the core
-XMBIAS IB GATE SB VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=8 nf=10 ad=1.45 as=1.45 pd=15.8 ps=15.8
-XRS VDD SB 0 sky130_fd_pr__res_high_po w=1 l=122
+* the core's units: 48 mirror units a side, 10 resistor units under each group
+* one side into 20 resistor units closes the loop; two more sides load GATE
+{replica_side("P", "SR")}{string("P", "0", 20, "RR")}{replica_side("D1", "SL1")}{string("D1", "0", 20, "RL1")}{replica_side("D2", "SL2")}{string("D2", "0", 20, "RL2")}
+* op-amp bias as in the core: ten units over 48 resistor units
+{units("IB", "SBIAS", 10, "MBIAS")}{string("VDD", "SBIAS", 48, "RSBIAS")}
+
+* START-UP AID
+* no start-up cell here: with no bias, M6 at the load's current holds GATE up in DC
+* 1 Gohm takes GATE out of that state; in the normal one it moves the offset by 0.2 uV
+Raid GATE 0 1g
 
 * LOOP
 * DC through the inductor, AC drive at INP for the open-loop gain
@@ -57,6 +80,20 @@ SAVE = (
     "let offset = v(inp) - v(inn)\nlet vds_pair = min(v(xamp.x), v(xamp.d1)) - v(xamp.tail)\n"
     "let vtail = v(xamp.tail)\nlet vout = v(gate)\n"
 )
+
+
+# a closed loop holds INP within a few mV of INN; a dead replica leaves it near -VBE
+LOOP_CLOSED_V = 10e-3
+
+
+def check_loop_closed(temps, offsets):
+    """Fail on any point where the replica loop is not closed."""
+    temps, offsets = np.asarray(temps, dtype=float), np.asarray(offsets, dtype=float)
+    if temps.size == 0 or temps.size != offsets.size:
+        raise SystemExit(f"loop check: {temps.size} temperatures against {offsets.size} offsets")
+    open_points = temps[~(np.abs(offsets) < LOOP_CLOSED_V)]
+    if open_points.size:
+        raise SystemExit(f"replica loop not closed at {open_points.tolist()} C")
 
 
 def main():
@@ -84,6 +121,7 @@ def main():
     expected = np.arange(T_LO, T_HI + T_STEP / 2, T_STEP)
     if temps.size != expected.size or not np.allclose(temps, expected):
         raise SystemExit(f"temperature sweep gave {temps.tolist()}")
+    check_loop_closed(np.concatenate([[27.0], temps]), np.concatenate([point["offset"], sweep["offset"]]))
 
     # pair VDS against four thermal voltages plus 50 mV
     needed = 4 * measure.K_OVER_Q * (temps + measure.KELVIN_OFFSET) + 0.05

@@ -1,62 +1,94 @@
 .subckt loubri_opamp VDD VSS INP INN OUT IB
 
-* BIAS FILTER
-XMD1 IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMD2 IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1 Mohm, 3.2 pF: pole near 50 kHz, below the loop crossover
-XRF1 IB NF1 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XRF2 NF1 NF2 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XRF3 NF2 NF3 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XRF4 NF3 NF4 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XRF5 NF4 NB VSS sky130_fd_pr__res_high_po w=0.35 l=200
+* BIAS
+* diode, two units: every bias current is a count of these
+XMD1 IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD2 IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail, eight units, 4 IB: pair gm, and the load node settles within the start-up
+* on IB itself: the first stage is biased as soon as MBIAS conducts
+XMT1 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT2 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT3 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT4 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT5 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT6 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT7 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT8 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* SINK FILTER
+* 200 kohm, 3.2 pF and the sink gates: pole near 140 kHz
+* slower costs supply rejection at 100 kHz, faster costs gain margin (MBIAS's negative conductance at GATE)
+XRF1 IB NB VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XCF NB VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-* tail
-XMT1 TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT2 TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUT PAIR
-* W/L=4, 400 um2: weak inversion, offset
-XM1 D1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=10 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-XM2 X INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=10 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+* W/L 120/20, 2400 um2 a side, weak inversion: 111 uV offset sigma a side
+XM1 D1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=20 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
+XM2 X INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=20 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
 
 * LOAD
-* lvt: pair VDS margin when cold; 32 um2 units, their mismatch leads the offset
-XM3 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM4 X D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* seven 28/8 in series, 1568 um2 a side: 91 uV offset sigma a side at the input
+* lvt: pair VDS margin when cold
+XM3_1 L3_1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=8 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
+XM3_2 L3_2 D1 L3_1 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=8 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
+XM3_3 L3_3 D1 L3_2 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=8 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
+XM3_4 L3_4 D1 L3_3 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=8 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
+XM3_5 L3_5 D1 L3_4 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=8 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
+XM3_6 L3_6 D1 L3_5 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=8 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
+XM3_7 D1 D1 L3_6 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=8 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
+XM4_1 L4_1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=8 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
+XM4_2 L4_2 D1 L4_1 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=8 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
+XM4_3 L4_3 D1 L4_2 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=8 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
+XM4_4 L4_4 D1 L4_3 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=8 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
+XM4_5 L4_5 D1 L4_4 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=8 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
+XM4_6 L4_6 D1 L4_5 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=8 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
+XM4_7 X D1 L4_6 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=8 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
 
 * SECOND STAGE
-* six load units and three tails: no systematic offset
-* ratios by whole units, so they hold at every corner
+* three units, W/L 1.5 at 6 IB: the load's current density, no systematic offset
 XM6_1 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM6_2 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM6_3 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM6_4 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM6_5 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM6_6 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM7_1 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM7_2 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM7_3 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM7_4 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM7_5 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM7_6 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sink, twelve units, 6 IB
+XM7_1 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM7_2 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM7_3 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM7_4 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM7_5 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM7_6 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM7_7 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM7_8 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM7_9 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM7_10 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM7_11 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM7_12 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * COMPENSATION
-XRZ X XZ VSS sky130_fd_pr__res_high_po w=1 l=60
-XCC OUT XZ sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+* about 67 kohm: zero on the second pole
+XRZ X XZ VSS sky130_fd_pr__res_high_po w=1 l=200
+* about 5.8 pF
+XCC OUT XZ sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 
 * BIAS-LOST CLAMP
-* with no bias X can sit low and hold GATE at VDD: pull X up until NB is back
-* two tail units against a 0.05 uA load: Y stays low when biased, at every corner
-XCN1 Y NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCN2 Y NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* while IB carries less than the pull-up (0.08 to 0.2 uA), X is tied to D1:
+* M6 then runs at the load's density against the sink, so the sink never has GATE alone
+* detector on IB, not NB: released as soon as MBIAS conducts
+XCN1 Y IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCN2 Y IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pull-up, four in series
 XCP1 Y VSS YP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCP2 YP1 VSS YP2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCP3 YP2 VSS YP3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCP4 YP3 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* inverter
 XCN3 Z Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCP5 Z Y VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* L=2u: off leakage into X when hot
-XCS X Z VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* two more sink units while clamped: GATE drifts down, the start-up direction, so no clamped state holds
+XM7C1 OUT NB SC VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM7C2 OUT NB SC VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSC SC Y VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* switch X to D1, about 10 kohm on; off leakage into X is pA when hot
+XCS X Z D1 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRES
 CW1 X VSS 5f
