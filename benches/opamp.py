@@ -56,11 +56,6 @@ XAMP VDD 0 INP INN GATE IB loubri_opamp
 * op-amp bias as in the core: ten units over 48 resistor units
 {units("IB", "SBIAS", 10, "MBIAS")}{string("VDD", "SBIAS", 48, "RSBIAS")}
 
-* START-UP AID
-* no start-up cell here: with no bias, M6 at the load's current holds GATE up in DC
-* 1 Gohm takes GATE out of that state; in the normal one it moves the offset by 0.2 uV
-Raid GATE 0 1g
-
 * LOOP
 * DC through the inductor, AC drive at INP for the open-loop gain
 Lbreak P INP 1meg

@@ -83,10 +83,10 @@ XCP4 YP3 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.121
 * inverter
 XCN3 Z Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCP5 Z Y VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* two more sink units while clamped: GATE drifts down, the start-up direction, so no clamped state holds
-XM7C1 OUT NB SC VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM7C2 OUT NB SC VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSC SC Y VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* GATE pull-down while clamped, 1.4 to 5 uA: with no bias GATE falls until MBIAS conducts
+* and the clamp lets go; two L=8u in series: with one L=20u the start-up run fails its first step
+XGP1 OUT Y NGP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGP2 NGP Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * switch X to D1, about 10 kohm on; off leakage into X is pA when hot
 XCS X Z D1 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
