@@ -87,8 +87,8 @@ XCP5 Z Y VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 
 * and the clamp lets go; two L=8u in series: with one L=20u the start-up run fails its first step
 XGP1 OUT Y NGP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGP2 NGP Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* switch X to D1, about 10 kohm on; off leakage into X is pA when hot
-XCS X Z D1 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* switch X to D1, lvt W=2u: holds X to D1 when cold, with the pair pulling X down
+XCS X Z D1 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRES
 CW1 X VSS 5f
