@@ -27,7 +27,7 @@ XM1 D1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=20 nf=12 ad=17.4 as=17.4
 XM2 X INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=20 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
 
 * LOAD
-* seven 28/8 in series, 1568 um2 a side: 91 uV offset sigma a side at the input
+* seven 28/8 in series, 1568 um2 a side: about 80 uV offset sigma a side at the input
 * lvt: pair VDS margin when cold
 XM3_1 L3_1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=8 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
 XM3_2 L3_2 D1 L3_1 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=8 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
@@ -64,7 +64,7 @@ XM7_11 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.
 XM7_12 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * COMPENSATION
-* about 67 kohm: zero on the second pole
+* about 65 kohm: zero on the second pole
 XRZ X XZ VSS sky130_fd_pr__res_high_po w=1 l=200
 * about 5.8 pF
 XCC OUT XZ sky130_fd_pr__cap_mim_m3_1 w=54 l=54
