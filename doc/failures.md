@@ -77,3 +77,11 @@ The budget is 0.4 mV sigma, and the normal-state window asks for abs(V(B) - V(A)
 - Seen: at ss_cold, the first steered DAC's switches into E1 did not pass the bits' current in full, so the code sweep there lost range.
 - Cause: the switches into E1 were nfet_01v8 with their gate at VDD and their source at E1 (about 0.75 V cold); at ss, -40 C and 1.62 V their overdrive was nearly gone.
 - Fix: the E1 switches are nfet_01v8_lvt, L=1 um against leakage when hot; the dump switches to ground stay nfet_01v8.
+
+## Op-amp offset for every sample's drift
+The degenerated mirror gave the loop margin to spare (finding R15 of the review), so we bought offset with area. Figures from the opamp bench (replica load of the core's own units) and the loop, psrr and startup benches on the extracted core, tt unless named.
+- Attempt 1: pair 120/20 (2400 um2 a side), loads seven 28/8 in series (1568 um2 a side), tail and sink as before. Offset sigma 134 uV over 20 samples, but start-up at ss_cold took 84 to 94 us with VREF up to 1.05 V, and psrr_100k fell to 38.7 dB.
+- Cause: the bias-lost clamp held X at VDD while NB came up through its slow filter; the second-stage sink pulled GATE to 0 with nothing against it, and X then slewed 0.85 V on a weak tail. The tail of 1.4 uA also took about 10 us to charge the loads' 14 pF diode node once the bias was there.
+- Attempt 2, the clamp as the review put it (X at VDD, sink off while clamped): 59 to 87 us, VREF up to 1.04 V: at release the sink takes GATE to 0 while X is still near VDD. With M6 switched off in series instead, a false state held (GATE 0.9 V, VREF 0.09 V).
+- Attempt 3, kept: the clamp watches IB and ties X to D1 through an lvt switch (W=2: the pfet_01v8 of W=1 was too weak when cold, escape 61.4 us), so M6 runs at the loads' current density against the sink and X is near its operating point at release; a GATE pull-down of 1.4 to 5 uA acts only while clamped; the tail is 8 units on IB itself; M6 3 units; the sink filter 200 kohm and 3.2 pF (with 1 Mohm psrr_100k fell to 34.1 dB at ss_cold, -40 C; with none the gain margin fell to 6 to 7 dB). Offset sigma 173 uV over 20 samples, offset change 4.3 to 10.8 uV, phase margin 60.3 deg at worst (ff_hot), psrr_100k 44.9 dB at worst, start-up 46.0 us at ss_cold and 125 C.
+- The clamp's pull-down uses two nfet_01v8 of L=8 um in series: one of L=20 um failed the start-up run's first time step in 3 of 3 tries.

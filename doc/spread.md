@@ -8,7 +8,7 @@ We move one source at a time at the nominal code, 27 C and 1.8 V: a 1 mV gate of
 
 | source | ratio it moves | VREF per step | sigma | share of VREF, 1 sigma |
 |---|---|---|---|---|
-| op-amp offset | B against A | -13.9 mV per mV | 1.18 mV (opamp bench, 20 samples, first op-amp) | 16.4 mV |
+| op-amp offset | B against A | -13.9 mV per mV | 0.17 mV in the loop (trim bench, 20 samples, second op-amp; 0.80 mV with the first) | 2.3 mV (11.1 mV with the first) |
 | MB gate | MB/MA | +2.30 mV per mV | 0.79 mV | 1.81 mV |
 | RSB, 10 units | MB/MA | +9.76 mV per % | 0.13% | 1.26 mV |
 | MO gate | MO/MA | -1.38 mV per mV | 0.79 mV | 1.08 mV |
@@ -21,25 +21,27 @@ We move one source at a time at the nominal code, 27 C and 1.8 V: a 1 mV gate of
 | R0A, 30 units | R0B/R0A | +3.77 mV per % | 0.075% | 0.28 mV |
 | RDB, RDA, 4 units | Rd | +0.17, -0.09 mV per % | 0.21% | 0.03, 0.02 mV |
 
-- Everything but the offset adds up to 2.99 mV, 0.40% (root sum of squares). The bipolars' mismatch is not in this table.
+- Everything but the offset adds up to 2.99 mV, 0.40% (root sum of squares). The bipolars' mismatch is not in this table. The budget bench ran with the first op-amp; the sensitivities depend on the core alone.
 - By ratio: MB/MA 2.3 mV, MO/MA 1.5 mV, R0B/R0A 0.66 mV, offset 13.9 mV per mV of sigma.
 - The degeneration that cut the mirror's gate share about three times (finding R14 of the review) brings its own resistor share: RSB, RSO and RSA together give 1.5 mV, as much as the gates of MA and MO.
 
 ## Against the measured spread
 
-From the trim bench's 20 samples at tt in a whole sign-off run of this circuit with the first op-amp (the clean run that the planted faults are judged against, extracted core):
+From the trim bench's 20 samples at tt (extracted core), with the first op-amp (offset sigma 1.18 mV on its replica load, in the CI run of the drawn core) and with the second (pair of 2400 um2 and loads of 1568 um2 a side, 173 uV on its replica load; `signoff sim -j 6 signoff/loubri.toml trim --corner tt --samples 20`):
 
-| figure | mean | sigma |
+| figure | first op-amp | second op-amp |
 |---|---|---|
-| untrimmed VREF at code 31 | 0.7583 V (+1.11%) | 11.2 mV (1.49%) |
-| V(B) - V(A) at code 31, the op-amp's offset in the loop | +0.68 mV | 0.80 mV |
-| the table's prediction from that offset and the rest | | 11.6 mV |
+| untrimmed VREF at code 31, mean | 0.7583 V (+1.11%) | 0.7480 V (-0.26%) |
+| untrimmed VREF, sigma | 11.2 mV (1.49%) | 3.42 mV (0.46%) |
+| V(B) - V(A) at code 31, mean and sigma | +0.68 mV, 0.80 mV | -0.08 mV, 0.17 mV |
+| the table's prediction from that offset and the rest | 11.6 mV | 3.77 mV |
+| drift after each sample's own trim | 2.0 to 85.3 ppm/C, 12 of 20 above 30 | 1.1 to 25.2 ppm/C, all within 30 |
 
-- The offset in the loop has a mean of 0.68 mV over the 20 samples (nominal die 21 uV), so the spread is not centred on 0.75 V; the trim range must cover the mean and 3 sigma.
-- Drift after each sample's own trim, against its untrimmed error: 2.0 to 5.9 ppm/C for errors of -0.3 to +1.0%; 15.6 to 30.3 ppm/C near -0.9%, +0.7% and +1.1%; 35.6 to 46.6 ppm/C from +1.6 to +2.5%; 59.3 ppm/C at -2.6%; 66.3 to 85.3 ppm/C from +2.7 to +3.5%. That is about 25 to 30 ppm/C for each 1% away from an error near +0.4%.
+- With the first op-amp the offset in the loop had a mean of 0.68 mV over the 20 samples (nominal die 21 uV), so the spread was not centred on 0.75 V. With the second, mean and sigma are both small against the rest of the budget.
+- Drift after each sample's own trim grows by about 25 to 30 ppm/C for each 1% of untrimmed error away from the best point, near +0.4% (first op-amp's samples).
 
 ## What a die needs
 
-- Every sample at 30 ppm/C after its own trim needs its error within about 1% of the best point. Over 20 samples the largest error is near 2 sigma, so the untrimmed sigma must be about 0.45% or less.
-- The mirror and resistors alone give 0.40%. An offset of 0.25 mV sigma adds 3.5 mV and takes the total to 0.61%.
-- So the row drift_mismatch needs an offset sigma in the loop near 0.15 mV with the mirror as it is, or a smaller mirror share as well: twice the gate area of MA, MB and MO, and four times the units in RSA, RSB and RSO (two strings of twice the length in parallel, the same drop), would take the non-offset part to about 0.28%.
+- Every sample at 30 ppm/C after its own trim needs its error within about 1% of the best point; over 20 samples the largest error is near 2 sigma, so the untrimmed sigma must be about 0.45% or less. The second op-amp gives 0.46%, and the worst of the 20 samples is at 25.2 ppm/C.
+- The mirror and resistors alone give 0.40%; they are now the larger part. Twice the gate area of MA, MB and MO, and four times the units in RSA, RSB and RSO (two strings of twice the length in parallel, the same drop), would take that part to about 0.28% if more margin is wanted.
+- The trim range rows take the measured mean and 3 sigma with 1% beyond: +2.2% at code 0 and -2.7% at code 63. The DAC gives +4.2% and -3.8% at tt.
