@@ -1,6 +1,6 @@
 CONFIG := signoff/loubri.toml
 CORE_CONFIG := signoff/loubri_core.toml
-BENCHES := drift trim psrr idd startup loop opamp falsestate
+BENCHES := drift trim psrr idd startup loop opamp falsestate model noise
 CROSSING_CONFIG := crossings/crossings.toml
 CROSSINGS := ss_cold_hv ff_hot_lv ss_low_rc ff_high_rc
 CROSSING_BENCHES := opamp idd psrr startup loop falsestate drift trim
@@ -8,10 +8,14 @@ PYTHON ?= python3
 # the interpreter with the klayout module
 PYTHON_EXE ?= python3
 
-.PHONY: typical test unit signoff plots layout results crossings
+.PHONY: typical test unit signoff plots layout results crossings model deps
+
+# the Python packages the benches, the fit and the tests import, pinned
+deps:
+	$(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
 
 # every bench at the typical corner, then one table; a missed row still prints its figures
-typical:
+typical: deps layout model
 	@mkdir -p build
 	@rm -f build/typical.txt
 	@for bench in $(BENCHES); do \
@@ -35,18 +39,25 @@ crossings: layout
 		--corners $(CROSSINGS) --benches $(CROSSING_BENCHES) > build/crossings/table.md
 	@cat build/crossings/table.md
 
-test: unit signoff
+test: deps unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # the drawn core first: both configurations simulate its extracted netlist
-signoff: layout
+signoff: layout model
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 layout:
 	$(PYTHON_EXE) layout/loubri_core.py
+
+# the Verilog-A model, compiled for ngspice
+model: build/model/loubri.osdi
+
+build/model/loubri.osdi: model/loubri.va
+	@mkdir -p build/model
+	openvaf model/loubri.va -o $@
 
 plots: layout
 	$(PYTHON) doc/plots.py

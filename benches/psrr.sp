@@ -19,6 +19,7 @@ let idd = -i(Vdd)
 wrdata window.txt ptat dba idd
 ac dec 20 1 10meg
 let rejection = -db(v(vref))
+wrdata rejection.txt rejection
 meas ac rej_dc find rejection at=1
 meas ac rej_100k find rejection at=100k
 let psrr_dc_db = rej_dc

@@ -4,6 +4,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from loubri import measure, reference
+from model import fit
 
 TRIM_VDD = 1.8
 
@@ -23,6 +24,10 @@ def main():
             "wrong_steps": steps["wrong_steps"],
         }
     )
+    # the model's code from the one 27 C measurement at the nominal code
+    model_code, _ = fit.pick_code(start["vref"], target, fit.pick_params(start["vref"]))
+    figures["model_code_miss"] = abs(model_code - figures["code"])
+    figures["model_code_error_pct"] = (sweep["vref"][model_code] - target) / target * 100
     reference.report(figures)
 
 

@@ -1,3 +1,4 @@
+import glob
 import os
 import sys
 
@@ -5,10 +6,11 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from loubri import ngspice, reference
+from loubri import measure, ngspice, reference
 
 RUN = os.path.join("build", "signoff", "loubri", "spec")
 OUT = os.path.dirname(os.path.abspath(__file__))
@@ -42,6 +44,45 @@ def startup():
     figure.savefig(os.path.join(OUT, "startup.png"))
 
 
+def samples():
+    """Each mismatch sample's VREF over temperature after its own trim, from the trim bench."""
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    folders = sorted(glob.glob(os.path.join(RUN, "trim", "tt_sample_*")), key=lambda f: int(f.rsplit("_", 1)[1]))
+    if len(folders) != 20:
+        raise SystemExit(f"trim bench: {len(folders)} sample folders, expected 20")
+    drifts = []
+    for folder in folders:
+        temps, data = ngspice.read_wrdata(os.path.join(folder, "sweep.txt"), reference.VECTORS)
+        v27 = float(np.interp(27.0, temps, data["vref"]))
+        drifts.append(measure.box_drift_ppm_per_c(temps, data["vref"], v27))
+        axis.plot(temps, (data["vref"] / v27 - 1) * 1e6, color="tab:blue", alpha=0.5, linewidth=1)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("VREF change from 27 C (ppm)")
+    axis.set_title(f"20 mismatch samples after their own trim, tt: {min(drifts):.0f} to {max(drifts):.0f} ppm/C", fontsize=10)
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, "samples.png"))
+
+
+def psrr():
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        for temp in (-40, 125):
+            f, data = ngspice.read_wrdata(os.path.join(RUN, "psrr", f"{corner}_temp_{temp}", "rejection.txt"), ["rejection"])
+            axis.semilogx(f, data["rejection"], label=f"{corner}, {temp} C")
+    axis.axhline(45, color="k", linewidth=0.8, linestyle=":")
+    axis.axhline(35, color="k", linewidth=0.8, linestyle="--")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("PSRR (dB)")
+    axis.set_title("Supply rejection, extracted core (psrr bench)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, "psrr.png"))
+
+
 if __name__ == "__main__":
     drift()
+    samples()
+    psrr()
     startup()

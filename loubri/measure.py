@@ -312,3 +312,17 @@ def budget(base, moved, steps, sigmas):
         raise MeasurementError("budget: no source")
     total = float(np.sqrt(sum(share ** 2 for _, share in shares.values())))
     return shares, total
+
+
+# NOISE
+K_BOLTZMANN = 1.380649e-23
+
+
+def thermal_noise_ratio(density_v, resistance_ohm, temp_c):
+    """A resistor's noise density over sqrt(4kTR): 1 for a resistor that makes its thermal noise."""
+    density = _scalar("noise density", density_v)
+    resistance = _scalar("resistance", resistance_ohm)
+    temp_c = _scalar("temperature", temp_c)
+    if density < 0 or resistance <= 0 or temp_c <= -273.15:
+        raise MeasurementError(f"noise ratio: density {density:g}, resistance {resistance:g}, temperature {temp_c:g}")
+    return density / np.sqrt(4 * K_BOLTZMANN * (temp_c + 273.15) * resistance)

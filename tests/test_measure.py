@@ -14,6 +14,7 @@ from loubri.measure import (
     settle_time,
     trim_steps,
     budget,
+    thermal_noise_ratio,
     window_faults,
 )
 
@@ -386,3 +387,20 @@ def test_budget_sign_of_step():
 def test_budget_garbled_fails(moved, steps, sigmas):
     with pytest.raises(MeasurementError):
         budget(0.75, moved, steps, sigmas)
+
+
+# NOISE
+def test_thermal_noise_known_answer():
+    # 10.1 kohm at 27 C: 12.94 nV/rtHz
+    density = math.sqrt(4 * 1.380649e-23 * 300.15 * 10.1e3)
+    assert density == pytest.approx(12.94e-9, rel=1e-3)
+    assert thermal_noise_ratio(density, 10.1e3, 27.0) == pytest.approx(1.0, rel=1e-12)
+    # a factor of 2 in the density, or R taken as 4R
+    assert thermal_noise_ratio(2 * density, 10.1e3, 27.0) == pytest.approx(2.0, rel=1e-12)
+    assert thermal_noise_ratio(density, 40.4e3, 27.0) == pytest.approx(0.5, rel=1e-12)
+
+
+@pytest.mark.parametrize("args", [(float("nan"), 1e4, 27.0), (1e-8, 0.0, 27.0), (-1e-8, 1e4, 27.0), (1e-8, 1e4, -300.0)])
+def test_thermal_noise_garbled_fails(args):
+    with pytest.raises(MeasurementError):
+        thermal_noise_ratio(*args)
