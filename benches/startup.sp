@@ -11,13 +11,24 @@ XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VREF loubri
 * follow-on buffer input
 CL VREF 0 0.5p
 
+* CODES
+* both ends of the trim range and the nominal code, one record each
 .control
 set num_threads=1
-tran 0.05u 150u uic
-wrdata vref.txt v(vref)
-let ptat = v(xdut.b) - v(xdut.eqb)
-let dba = v(xdut.b) - v(xdut.a)
-let idd = -i(Vdd)
-wrdata window.txt ptat dba idd
+foreach c 0 31 63
+  alterparam code = $c
+  reset
+  tran 0.2u 150u uic
+  wrdata vref_{$c}.txt v(vref)
+  let ptat = v(xdut.b) - v(xdut.eqb)
+  let dba = v(xdut.b) - v(xdut.a)
+  let idd = -i(Vdd)
+  wrdata window_{$c}.txt ptat dba idd
+  * MBIAS current as the drop across its 48 source units
+  let vdd = v(VDD)
+  let bias = v(VDD) - v(xdut.xcore.sbias)
+  wrdata supply_{$c}.txt idd bias
+  wrdata pins_{$c}.txt v(xdut.xtrim.t0) v(xdut.xtrim.t1) v(xdut.xtrim.t2) v(xdut.xtrim.t3) v(xdut.xtrim.t4) v(xdut.xtrim.t5) vdd
+end
 .endc
 .end

@@ -1,0 +1,340 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from loubri.measure import MeasurementError, ptat_expected
+from loubri.ngspice import SimulationError
+
+SPEC = importlib.util.spec_from_file_location("settle", Path(__file__).resolve().parent.parent / "benches" / "settle.py")
+settle = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(settle)
+
+TAU = 4e-6
+STEP = 0.05e-6
+
+
+def charging(t_on, t_end=150e-6, final=0.75):
+    """VREF at zero until t_on, then an RC charge to final."""
+    t = np.arange(STEP, t_end, STEP)
+    v = np.where(t < t_on, 0.0, final * (1 - np.exp(-(t - t_on) / TAU)))
+    return t, v
+
+
+# SETTLING
+def test_settle_rc_charge():
+    t, v = charging(10e-6)
+    # 1% band: the delay plus tau ln 100
+    assert settle.settle(t, v, 0.0, 130e-6) == pytest.approx(10e-6 + TAU * math.log(100), rel=1e-3)
+
+
+def test_settle_counts_from_release():
+    t, v = charging(40e-6)
+    assert settle.settle(t, v, 40e-6, 130e-6) == pytest.approx(TAU * math.log(100), rel=1e-3)
+
+
+def test_settle_falling_edge():
+    # from above: the band is entered at its upper edge
+    t = np.arange(STEP, 150e-6, STEP)
+    v = 0.75 + 0.5 * np.exp(-t / TAU)
+    assert settle.settle(t, v, 0.0, 130e-6) == pytest.approx(TAU * math.log(0.5 / 0.0075), rel=1e-3)
+
+
+def test_settle_after_overshoot():
+    t = np.arange(STEP, 150e-6, STEP)
+    # overshoot to 1.0 V, back into the band at about 30 us
+    v = np.where(t < 20e-6, t / 20e-6 * 1.0, 0.75 + 0.25 * np.exp(-(t - 20e-6) / 2.5e-6))
+    expected = 20e-6 + 2.5e-6 * math.log(0.25 / 0.0075)
+    assert settle.settle(t, v, 0.0, 130e-6) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("t_start, settled_from", [(0.0, 250e-6), (140e-6, 100e-6)])
+def test_settle_bad_window_fails(t_start, settled_from):
+    t, v = charging(10e-6)
+    with pytest.raises(MeasurementError):
+        settle.settle(t, v, t_start, settled_from)
+
+
+def test_settle_never_settled_fails():
+    t = np.arange(STEP, 100e-6, 0.1e-6)
+    v = 0.75 + 0.05 * np.sin(2 * math.pi * t / 7e-6)
+    with pytest.raises(MeasurementError):
+        settle.settle(t, v, 0.0, 10e-6)
+
+
+def test_settle_nan_fails():
+    t, v = charging(10e-6)
+    v[100] = math.nan
+    with pytest.raises(MeasurementError):
+        settle.settle(t, v, 0.0, 130e-6)
+
+
+# PEAKS
+def test_peak_of_overshoot():
+    t = np.linspace(0.0, 100e-6, 1001)
+    v = 0.75 * (1 - np.exp(-t / TAU)) + 0.08 * np.exp(-(((t - 30e-6) / 3e-6) ** 2))
+    assert settle.peak(t, v, 0.0) == pytest.approx(0.75 * (1 - math.exp(-7.5)) + 0.08, abs=1e-4)
+
+
+def test_peak_from_start():
+    t = np.linspace(0.0, 100e-6, 1001)
+    v = np.where(t < 40e-6, 1.2, 0.75)
+    assert settle.peak(t, v, 40e-6) == 0.75
+    assert settle.peak(t, v, 0.0) == 1.2
+
+
+def test_peak_after_record_fails():
+    with pytest.raises(MeasurementError):
+        settle.peak([0.0, 1e-6], [0.1, 0.2], 2e-6)
+
+
+def test_peak_ratio():
+    t = np.linspace(0.0, 100e-6, 1001)
+    # twice the settled drop at 20 us
+    drop = np.where(t < 20e-6, 0.36 * t / 10e-6, 0.36 + 0.36 * np.exp(-(t - 20e-6) / 3e-6))
+    assert settle.peak_ratio(t, drop, 80e-6) == pytest.approx(2.0, rel=1e-6)
+
+
+def test_peak_ratio_needs_positive_final():
+    t = np.linspace(0.0, 100e-6, 101)
+    with pytest.raises(MeasurementError):
+        settle.peak_ratio(t, np.zeros(t.size), 80e-6)
+
+
+# INSTANTS
+def test_value_at_interpolates():
+    assert settle.value_at([0.0, 1.0, 2.0], [0.0, 10.0, 30.0], 1.5) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("instant", [-0.1, 2.1])
+def test_value_at_outside_fails(instant):
+    with pytest.raises(MeasurementError):
+        settle.value_at([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], instant)
+
+
+def hold(t, t_rel):
+    return np.where(t < t_rel, 1.0, np.where(t > t_rel + 0.1e-6, 0.0, 1.0 - (t - t_rel) / 0.1e-6))
+
+
+def test_release_time():
+    t = np.arange(0.0, 100e-6, 0.05e-6)
+    assert settle.release_time(t, hold(t, 40e-6)) == pytest.approx(40.05e-6, abs=1e-9)
+
+
+def test_release_rising_edge_fails():
+    # a hold that comes on instead of going off
+    t = np.arange(0.0, 100e-6, 0.05e-6)
+    with pytest.raises(MeasurementError):
+        settle.release_time(t, 1.0 - hold(t, 40e-6))
+
+
+def test_release_never_fails():
+    t = np.arange(0.0, 100e-6, 0.05e-6)
+    with pytest.raises(MeasurementError):
+        settle.release_time(t, np.ones(t.size))
+
+
+# TRIM LINES
+def lines(code, vdd=1.8):
+    return [vdd if (code >> bit) & 1 else 0.0 for bit in range(6)]
+
+
+@pytest.mark.parametrize("code", [0, 1, 31, 32, 63])
+def test_decode_code(code):
+    assert settle.decode_code(lines(code), 1.8) == code
+
+
+def test_decode_code_bit_order():
+    # bit 0 first: a swapped order reads 1 as 32
+    assert settle.decode_code([1.8, 0, 0, 0, 0, 0], 1.8) == 1
+    assert settle.decode_code([0, 0, 0, 0, 0, 1.8], 1.8) == 32
+
+
+def test_decode_code_floating_line_fails():
+    levels = lines(31)
+    levels[2] = 0.9
+    with pytest.raises(MeasurementError):
+        settle.decode_code(levels, 1.8)
+
+
+def test_decode_code_short_fails():
+    with pytest.raises(MeasurementError):
+        settle.decode_code(lines(31)[:5], 1.8)
+
+
+# WORST
+def test_worst_either_order():
+    assert settle.worst({"settle_code0_us": 31.0, "settle_code63_us": 44.0}) == ("settle_code63_us", 44.0)
+    assert settle.worst({"settle_code63_us": 44.0, "settle_code0_us": 31.0}) == ("settle_code63_us", 44.0)
+
+
+def test_worst_empty_fails():
+    with pytest.raises(MeasurementError):
+        settle.worst({})
+
+
+def test_worst_nan_fails():
+    with pytest.raises(MeasurementError):
+        settle.worst({"a": 1.0, "b": math.nan})
+
+
+# RECORDS
+def wrdata(path, t, *columns):
+    rows = [" ".join(f"{t[i]:.10e} {c[i]:.10e}" for c in columns) for i in range(len(t))]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def normal_window(folder, name, t, temp=27.0):
+    n = t.size
+    wrdata(folder / f"{name}.txt", t, np.full(n, ptat_expected(temp)), np.full(n, 1e-4), np.full(n, 20e-6))
+
+
+def startup_records(folder, code, t_on, bias_peak=1.5):
+    t, v = charging(t_on)
+    n = t.size
+    wrdata(folder / f"vref_{code}.txt", t, v)
+    normal_window(folder, f"window_{code}", t)
+    # MBIAS drop: bias_peak times its settled 0.36 V at t_on
+    drop = 0.36 * (1 + (bias_peak - 1) * np.exp(-(((t - t_on) / 2e-6) ** 2)))
+    wrdata(folder / f"supply_{code}.txt", t, 20e-6 + 20e-6 * (drop - 0.36), drop)
+    wrdata(folder / f"pins_{code}.txt", t, *[np.full(n, level) for level in lines(code)], np.full(n, 1.8))
+
+
+@pytest.fixture
+def run_env(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    return tmp_path
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        found[name] = float(value)
+    return found
+
+
+# STARTUP
+@pytest.mark.parametrize("order", [(0, 63), (63, 0)])
+def test_startup_worst_code(run_env, capsys, order):
+    startup_records(run_env, 0, 6e-6, bias_peak=1.4)
+    startup_records(run_env, 63, 12e-6, bias_peak=2.1)
+    settle.main(["startup", "--codes", *map(str, order)])
+    found = figures(capsys.readouterr().out)
+    assert found["settle_code0_us"] == pytest.approx((6e-6 + TAU * math.log(100)) * 1e6, rel=1e-3)
+    assert found["settle_us"] == pytest.approx((12e-6 + TAU * math.log(100)) * 1e6, rel=1e-3)
+    assert found["vref_peak_v"] == pytest.approx(0.75, rel=1e-3)
+    assert found["mbias_peak_ratio"] == pytest.approx(2.1, rel=1e-3)
+    assert found["idd_peak_ua"] == pytest.approx(20 + 20 * 0.36 * 1.1, rel=1e-3)
+
+
+def test_startup_supply_peak_skips_first_microsecond(run_env, capsys):
+    startup_records(run_env, 31, 10e-6)
+    t, drop = settle.read(run_env, "supply_31", ["idd", "bias"])
+    idd = drop["idd"].copy()
+    # ringing of the first steps, then a real 45 uA peak at 10 us
+    idd[t < 0.5e-6] = 80e-6
+    idd[np.argmin(np.abs(t - 10e-6))] = 45e-6
+    wrdata(run_env / "supply_31.txt", t, idd, drop["bias"])
+    settle.main(["startup", "--codes", "31"])
+    assert figures(capsys.readouterr().out)["idd_peak_ua"] == pytest.approx(45.0, rel=1e-6)
+
+
+def test_startup_wrong_code_fails(run_env):
+    startup_records(run_env, 31, 10e-6)
+    t, _ = charging(10e-6)
+    wrdata(run_env / "pins_31.txt", t, *[np.full(t.size, level) for level in lines(63)], np.full(t.size, 1.8))
+    with pytest.raises(MeasurementError):
+        settle.main(["startup", "--codes", "31"])
+
+
+def test_startup_window_outside_fails(run_env):
+    startup_records(run_env, 31, 10e-6)
+    t, _ = charging(10e-6)
+    # PTAT voltage of a GATE-low state
+    wrdata(run_env / "window_31.txt", t, np.full(t.size, 0.18), np.full(t.size, 1e-4), np.full(t.size, 20e-6))
+    with pytest.raises(SystemExit):
+        settle.main(["startup", "--codes", "31"])
+
+
+def test_startup_missing_record_fails(run_env):
+    startup_records(run_env, 31, 10e-6)
+    (run_env / "supply_31.txt").unlink()
+    with pytest.raises(SimulationError):
+        settle.main(["startup", "--codes", "31"])
+
+
+def test_startup_garbled_record_fails(run_env):
+    startup_records(run_env, 31, 10e-6)
+    (run_env / "vref_31.txt").write_text("0 0.1\n1e-6 garbage\n")
+    with pytest.raises(SimulationError):
+        settle.main(["startup", "--codes", "31"])
+
+
+def test_no_bench_fails(run_env):
+    with pytest.raises(SystemExit):
+        settle.main([])
+
+
+# FALSE STATES
+def falsestate_records(folder, case, t_escape, t_rel=40e-6, held_ptat=0.002, t_end=140e-6):
+    t = np.arange(STEP, t_end, STEP)
+    en = hold(t, t_rel)
+    # from 0.2 V, into the 1% band TAU ln(0.55 / 0.0075) after it starts
+    start = t_rel + 0.05e-6 + t_escape - TAU * math.log(0.55 / 0.0075)
+    v = np.where(t < start, 0.2, 0.75 + (0.2 - 0.75) * np.exp(-(t - start) / TAU))
+    wrdata(folder / f"vref_{case}.txt", t, v)
+    normal = t > start
+    ptat = np.where(normal, ptat_expected(27.0), held_ptat)
+    idd = np.where(normal, 22e-6, 9e-6)
+    wrdata(folder / f"window_{case}.txt", t, ptat, np.full(t.size, 1e-4), idd)
+    wrdata(folder / f"held_{case}.txt", t, np.where(normal, 0.687, 0.47), ptat, idd, en)
+    # left alone, the state holds
+    t = np.arange(STEP, t_rel + 55e-6, STEP)
+    wrdata(folder / f"nostart_{case}.txt", t, np.full(t.size, 0.47), np.full(t.size, held_ptat), np.full(t.size, 9e-6), hold(t, t_rel))
+
+
+@pytest.mark.parametrize("order", [("1", "2"), ("2", "1")])
+def test_falsestate_worst_escape(run_env, capsys, order):
+    falsestate_records(run_env, 1, 22e-6)
+    falsestate_records(run_env, 2, 36e-6)
+    settle.main(["falsestate", "--cases", *order])
+    found = figures(capsys.readouterr().out)
+    assert found["escape_resistor_us"] == pytest.approx(22.0, rel=2e-3)
+    assert found["escape_gatelow_us"] == pytest.approx(36.0, rel=2e-3)
+    assert found["escape_us"] == pytest.approx(36.0, rel=2e-3)
+    assert found["resistor_held_ptat_mv"] == pytest.approx(2.0, rel=1e-6)
+    assert found["resistor_nostart_vb_mv"] == pytest.approx(470.0, rel=1e-6)
+    assert found["resistor_nostart_idd_ua"] == pytest.approx(9.0, rel=1e-6)
+
+
+def test_falsestate_normal_before_release_fails(run_env):
+    # a hold that made no false state would give a fast, meaningless escape
+    falsestate_records(run_env, 1, 22e-6, held_ptat=ptat_expected(27.0))
+    t, _ = charging(0.0, t_end=140e-6)
+    normal_window(run_env, "window_1", t)
+    with pytest.raises(MeasurementError):
+        settle.main(["falsestate", "--cases", "1"])
+
+
+def test_falsestate_short_nostart_record_fails(run_env):
+    falsestate_records(run_env, 1, 22e-6)
+    t = np.arange(STEP, 80e-6, STEP)
+    wrdata(run_env / "nostart_1.txt", t, np.full(t.size, 0.47), np.full(t.size, 0.002), np.full(t.size, 9e-6), hold(t, 40e-6))
+    with pytest.raises(MeasurementError):
+        settle.main(["falsestate", "--cases", "1"])
+
+
+def test_falsestate_garbled_hold_fails(run_env):
+    falsestate_records(run_env, 1, 22e-6)
+    (run_env / "held_1.txt").write_text("0 0.41 0 1e-4\n")
+    with pytest.raises(SimulationError):
+        settle.main(["falsestate", "--cases", "1"])
+
+
+def test_falsestate_unknown_case_fails(run_env):
+    with pytest.raises(SystemExit):
+        settle.main(["falsestate", "--cases", "4"])
