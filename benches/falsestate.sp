@@ -14,7 +14,7 @@ XCOUT VREF VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 .ends loubri_bench
 
 * CASES
-* 1 resistor-only: GATE held where V(A) is 0.2 V under Q2's normal VBE, 0.6 V at -40 C
+* 1 resistor-only: GATE held where V(A) is 0.18 V under Q2's normal VBE, 0.62 V at -40 C
 * 2 GATE held low: the high-current state
 * 3 zero state after a 1 ms ramp: GATE held at VDD
 * each released once the supply and the bias have settled
@@ -46,7 +46,7 @@ Vh3 H3 0 pwl(0 {vdd*(1-on3)} {t_rel} {vdd*(1-on3)} {t_rel+0.1u} {vdd})
 * RESISTOR-ONLY LEVEL
 * integrator that sets GATE for that V(A) at any corner, stopped at release
 * 3 uS into 10 pF: crossover near 50 kHz, far below the GATE pole through the switch
-Bs1 0 SI1 I = {on1}*3e-6*(v(xdut.a) - (0.6 - 1.7m*(temper + 40)))*v(EN)
+Bs1 0 SI1 I = {on1}*3e-6*(v(xdut.a) - (0.62 - 1.7m*(temper + 40)))*v(EN)
 Cs1 SI1 0 10p
 Rs1 SI1 0 1G
 * buffer within the supply
