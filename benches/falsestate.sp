@@ -4,10 +4,12 @@ loubri escape from false states
 .include benches/trim_pins.sp
 
 * BENCH TOP
-* the top of cells/loubri.sp with the start-up cell on its own supply pin, so that a run can leave it out
+* the top of cells/loubri.sp with the start-up cell on its own supply pin, so that a run can leave it out,
+* and a bench offset at the op-amp's inverting input
 .subckt loubri_bench VDD VSS VST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VREF
 XCORE VDD VSS GATE A B EQB E1 VREF IB DK0 DK1 DK2 DK3 DK4 DK5 loubri_core
-XAMP VDD VSS B A GATE IB loubri_opamp
+Vos A AN {vos}
+XAMP VDD VSS B AN GATE IB loubri_opamp
 XTRIM VDD VSS E1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DK0 DK1 DK2 DK3 DK4 DK5 loubri_trim
 XSTART VST VSS B EQB GATE loubri_startup
 XCOUT VREF VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
@@ -21,6 +23,9 @@ XCOUT VREF VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 .param case = 1
 * 1 leaves the start-up cell out: its supply pin stays at ground
 .param nostart = 0
+* offset that pushes GATE up: no mismatch seed holds the resistor-only state without the start-up cell,
+* 5 mV does below 125 C, and is 20 times the op-amp's offset sigma budget
+.param vos = 5m
 .param ramp = {case == 3 ? 1m : 10u}
 .param t_rel = {case == 3 ? 1.05m : 40u}
 .param on1 = {case == 1 ? 1 : 0}
@@ -45,11 +50,11 @@ Vh3 H3 0 pwl(0 {vdd*(1-on3)} {t_rel} {vdd*(1-on3)} {t_rel+0.1u} {vdd})
 
 * RESISTOR-ONLY LEVEL
 * integrator that sets GATE for that V(A) at any corner, stopped at release
-* 3 uS into 10 pF: crossover near 50 kHz, far below the GATE pole through the switch
-Bs1 0 SI1 I = {on1}*3e-6*(v(xdut.a) - (0.62 - 1.7m*(temper + 40)))*v(EN)
+* 10 uS into 10 pF, held within the supply so that it does not wind up while the supply ramps
+Bs1 0 SI1 I = {on1}*v(EN)*((v(SI1) <= 0 && v(xdut.a) < (0.62 - 1.7m*(temper + 40))) || (v(SI1) >= v(VDD) && v(xdut.a) > (0.62 - 1.7m*(temper + 40))) ? 0 : 1e-5*(v(xdut.a) - (0.62 - 1.7m*(temper + 40))))
 Cs1 SI1 0 10p
 Rs1 SI1 0 1G
-* buffer within the supply
+* buffer
 Bs2 SV1 0 V = max(0, min(v(VDD), v(SI1)))
 
 * HOLDS

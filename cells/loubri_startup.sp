@@ -2,7 +2,7 @@
 
 * BIAS
 * grounded-gate, runs with no core current
-* lvt: on from a lower supply in the ramp; three in series, L=60u: bias near the old pair's
+* lvt: on early in the supply ramp; three in series, L=60u: about 0.4 uA at tt
 XMB1 NBS VSS MB VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMB2 MB VSS MB2 VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMB3 MB2 VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -25,12 +25,14 @@ XLA S DS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.5
 XPU S PBS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * B SINK
-XKS SENP S KS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L=4u: off leakage from B when hot, 0.3 nA at ff and 125 C
+XKS SENP S KS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKM KS NBS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * GATE PULL-DOWN
 XGS GATE S KG VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* sixteen bias units, about 4 uA while S is high: the core is on before the ramp ends
+* sixteen bias units while S is high: the core is on before the ramp ends
+* 6 uA at tt, 3.2 to 12 uA over the corners
 XGM1 KG NBS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGM2 KG NBS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGM3 KG NBS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

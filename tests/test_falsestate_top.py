@@ -15,10 +15,20 @@ def body(text, name):
     return ports, devices
 
 
-def test_bench_top_is_the_top_with_a_startup_supply():
+def test_bench_top_is_the_top_with_a_startup_supply_and_an_offset():
     ports, devices = body((ROOT / "cells" / "loubri.sp").read_text(), "loubri")
     bench_ports, bench_devices = body((ROOT / "benches" / "falsestate.sp").read_text(), "loubri_bench")
     assert bench_ports == ports[:2] + ["VST"] + ports[2:]
-    expected = [d if d[0].upper() != "XSTART" else [d[0], "VST"] + d[2:] for d in devices]
-    assert [d[0].upper() for d in devices].count("XSTART") == 1
+    names = [d[0].upper() for d in devices]
+    assert names.count("XSTART") == 1 and names.count("XAMP") == 1
+    expected = []
+    for device in devices:
+        if device[0].upper() == "XSTART":
+            device = [device[0], "VST"] + device[2:]
+        if device[0].upper() == "XAMP":
+            # VDD VSS INP INN OUT IB: the inverting input through the offset source
+            assert device[4] == "A"
+            expected.append(["Vos", "A", "AN", "{vos}"])
+            device = device[:4] + ["AN"] + device[5:]
+        expected.append(device)
     assert bench_devices == expected
