@@ -1,11 +1,21 @@
 .subckt loubri_startup VDD VSS SENP SENN GATE
 
 * BIAS
-* grounded-gate, runs with no core current
-* lvt: on early in the supply ramp; three in series, L=60u: about 0.4 uA at tt
-XMB1 NBS VSS MB VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB2 MB VSS MB2 VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB3 MB2 VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* runs with no core current
+* about 2.4 Mohm: 0.35 to 0.62 uA over the corners, half a grounded-gate pfet's spread,
+* so that the pull-down still beats the op-amp at ss and 125 C
+XRB1 VDD RB1 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XRB4 RB3 RB4 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XRB5 RB4 RB5 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XRB6 RB5 RB6 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XRB7 RB6 RB7 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XRB8 RB7 RB8 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XRB9 RB8 RB9 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XRB10 RB9 RB10 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XRB11 RB10 RB11 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XRB12 RB11 NBS VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XMN NBS NBS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMK PBS NBS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP PBS PBS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -32,7 +42,7 @@ XKM KS NBS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 
 * GATE PULL-DOWN
 XGS GATE S KG VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * sixteen bias units while S is high: the core is on before the ramp ends
-* 6 uA at tt, 3.2 to 12 uA over the corners
+* 5.6 to 10 uA over the corners
 XGM1 KG NBS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGM2 KG NBS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGM3 KG NBS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
