@@ -24,7 +24,7 @@ XCOUT VREF VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * 1 leaves the start-up cell out: its supply pin stays at ground
 .param nostart = 0
 * offset that pushes GATE up: no mismatch seed holds the resistor-only state without the start-up cell,
-* 5 mV does below 125 C, and is 20 times the op-amp's offset sigma budget
+* 5 mV holds it when cold at every corner; 20 times the op-amp's offset sigma budget
 .param vos = 5m
 .param ramp = {case == 3 ? 1m : 10u}
 .param t_rel = {case == 3 ? 1.05m : 40u}
