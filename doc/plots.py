@@ -32,14 +32,15 @@ def drift():
 
 def startup():
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for temp in (-40, 27, 125):
-        t, data = ngspice.read_wrdata(os.path.join(RUN, "startup", f"tt_temp_{temp}", "vref.txt"), ["vref"])
-        axis.plot(t * 1e6, data["vref"], label=f"tt, {temp} C")
+    for corner, temp in (("ff_hot", -40), ("tt", 27), ("ss_cold", 125)):
+        for code in (0, 31, 63):
+            t, data = ngspice.read_wrdata(os.path.join(RUN, "startup", f"{corner}_temp_{temp}", f"vref_{code}.txt"), ["vref"])
+            axis.plot(t * 1e6, data["vref"], label=f"{corner}, {temp} C, code {code}", linewidth=1)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("VREF (V)")
     axis.set_title("Start-up from a 10 us ramp, extracted core (startup bench)")
     axis.grid(True, alpha=0.3)
-    axis.legend()
+    axis.legend(fontsize=6)
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, "startup.png"))
 
