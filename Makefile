@@ -3,7 +3,9 @@ CORE_CONFIG := signoff/loubri_core.toml
 BENCHES := drift trim psrr idd startup loop opamp falsestate model noise
 CROSSING_CONFIG := crossings/crossings.toml
 CROSSINGS := ss_cold_hv ff_hot_lv ss_low_rc ff_high_rc
-CROSSING_BENCHES := opamp idd psrr startup loop falsestate drift trim
+CROSSING_BENCHES := opamp idd psrr startup loop falsestate drift trim model
+# simulations at a time
+CROSSING_JOBS ?= 2
 PYTHON ?= python3
 # the interpreter with the klayout module
 PYTHON_EXE ?= python3
@@ -31,7 +33,7 @@ crossings: layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 		echo "crossing $$corner"; \
-		signoff sim -j 2 $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+		signoff sim -j $(CROSSING_JOBS) $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corner --samples 0 \
 			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 \
 			|| [ $$? -eq 1 ] || { cat build/crossings/$$corner.log; exit 1; }; \
 	done
