@@ -28,7 +28,7 @@ typical: deps layout model
 
 # every bench once at each corner between the specification's ranges, nominal only, then one table
 # signoff sim exits 1 on a missed row or a run that gave no value; the table shows both
-crossings: layout
+crossings: layout model
 	@rm -rf build/crossings
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \

@@ -30,8 +30,8 @@ module loubri_model(vref);
   parameter real hrd = 0.0;           // 2/(Rd*I1): the Rd currents' pull on Q1, 1/V
 
   // OP-AMP OFFSET
-  parameter real vos = 0.0;           // input offset, V
-  parameter real gos = 13.9;          // VREF per volt of offset, sign included in the equation
+  parameter real vos = 0.0;           // op-amp offset, V(B) over V(A), V
+  parameter real gos = 13.9;          // offset gain: VREF falls by gos*vos (budget bench, tt)
 
   real t, vt, vbe1, vbe2, vnom, share, x;
   integer k;

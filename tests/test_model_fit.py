@@ -177,3 +177,14 @@ def test_pick_params_from_vref_alone():
     assert p["ard"] == -5.25 and p["fdac"] == 1.0
     with pytest.raises(fit.FitError):
         fit.pick_params(float("nan"))
+
+
+# OP-AMP OFFSET
+def test_offset_gain_known_answer():
+    temps, vref, vbe1, vbe2, ptat, units = block()
+    p = fit.solve(temps, vref, vbe1, vbe2, ptat, units)
+    # 1 mV at B over A with the budget bench's offset gain of 13.9: VREF 13.9 mV lower
+    moved = fit.vref(27.0, p, vos=1e-3, gos=13.9) - fit.vref(27.0, p)
+    assert moved == pytest.approx(-13.9e-3, abs=1e-12)
+    # at another code the loop's response scales it a little, the sign holds
+    assert fit.vref(27.0, p, code=0, vos=1e-3, gos=13.9) < fit.vref(27.0, p, code=0)

@@ -63,10 +63,10 @@ The budget is 0.4 mV sigma, and the normal-state window asks for abs(V(B) - V(A)
 - Attempt 3: 28.8 pF. 34.4 dB at ff_hot and 125 C, and 62 us of start-up at ss_cold. Rejected; 20 pF kept, where the start-up is 50.0 us at worst.
 - Next step: make GATE follow VDD above the crossover (the second stage's source side) rather than filter VREF harder, and charge Cout faster at start-up.
 
-## Start-up meets 50 us with no margin (open)
+## Start-up met 50 us with no margin (first op-amp)
 - Seen: 50.0 us at ss_cold and 27 C in the sign-off run (design figure 30 us); VREF overshoots to about 1.75 V at 25 us, with a surge of 143 uA of supply current, then falls with the Rout*Cout time constant.
 - Cause, from the start-up bench's waveforms: the core sits near a PTAT voltage of 62 mV, close to the detector's trip, for about 10 us; the B sink then drives the op-amp to pull GATE to the rail until the detector trips.
-- Fix: not made yet. The row is met, so it is not in the pending list; a larger Cout, which the PSRR at 100 kHz wants, depends on this fix.
+- Fix: the op-amp's clamp and the start-up cell below; the peak is now 0.79 V at most and the worst start-up 45.2 us (startup bench, ss_cold, 125 C).
 
 ## Trim step compressed by the DAC's degeneration
 - Seen: with the mirror, bias and DAC units degenerated alike (one shared resistor string under all 48 + TRIM DAC units), the trim step fell from 0.235% to 0.07%, and the range with it.
@@ -94,3 +94,18 @@ The degenerated mirror gave the loop margin to spare (finding R15 of the review)
 - Seen: with Q1's current taken as the DAC's alone, the model gave +5.3% at code 0 and -4.0% at code 63, against +4.3% and -3.6% on the transistors.
 - Cause: Q1 also takes the two Rd currents, which fall as VBE1 rises and take back part of each step.
 - Fix: the code's shift of VBE1 is solved with the Rd pull (hrd = 2/(Rd*I1)) and the DAC's part of Q1's current (fdac): within 0.02% at code 0 and 0.04% at code 63.
+
+## Start-up overshoot and the 35 us design figure
+Figures from the startup bench (codes 0, 31 and 63, worst of the three) on the extracted core, `signoff sim signoff/loubri.toml startup --samples 20 -j 3`.
+- Seen with the first op-amp: 51.8 to 53.5 us at ss_cold and VREF peaks of 0.99 to 1.26 V; the clamp held X at VDD while NB rose and the second-stage sink pulled GATE to about 0.1 V. Fixed in the op-amp (above): peak 0.79 V.
+- The design figure of 35 us is missed at ss_cold and 125 C. Attempt 1, a 5:1 detector: 49.99 us, but 52.7 nA of B sink stayed on in the normal state for 1 of 20 samples at ff_hot, -40 C. Attempt 2, a second weak pull-down tripping near the normal PTAT voltage: 46.9 us, but 1.3 to 2.9 uA stayed on in normal operation and moved VREF by +0.5 to +0.8%. Attempt 3, kept: the start-up bias from a string of 12 res_high_po units (w=0.35 l=200) in place of a grounded-gate pfet, which narrows the pull-down's spread over the corners from 3.2 to 12 uA to 5.6 to 10 uA, and 16 pull-down units: 45.2 us. The rest is VREF's Rout*Cout of about 6.3 us there: VREF needs about 29 us once the current is right, and the core turns on at about 10.5 us. The specification's 50 us is met everywhere, over the samples too.
+- A delayed B sink through an RC on S stalled the core at ss_cold and 125 C (S is fed by about 5 nA); dropped. An over-current limiter that pulls GATE up at 1.4 times the PTAT voltage cut the MBIAS peak from 2.3 to 1.7 times, but VREF still reached 1.0 V with the first op-amp; dropped.
+- The B sink switch leaked 0.73 nA at ff_hot and 125 C; L=4 um takes it to 0.31 nA.
+
+## False states that the bench did not make
+- Seen: the first bench's resistor-only case collapsed to A = B = 4 mV within 2 us, and its GATE-low case had GATE at 1.54 V at 12 ns (finding R13 of the review).
+- A servo through 1 Mohm into GATE was overpowered by the op-amp's output. A hold of V(A) at 0.45 V when cold (the review's figure) made no state: there the op-amp's pair is off and its output pulls GATE down, which starts the core. The hold's integrator wound up during the supply ramp and never reached its level.
+- Fix: each state is held through kit transistors and released at 40 us (1.05 ms after the 1 ms ramp); the resistor-only hold is an integrator with anti-windup that sets V(A) 0.18 V under Q2's normal VBE through a transmission gate. The bench checks that the hold made the state before it times the escape.
+- No seed of the 20 held the resistor-only state without the start-up cell with the second op-amp, so the bench puts a 5 mV offset source at the op-amp's inverting input in every case and sample (20 times the offset sigma budget); 6 mV took the PTAT voltage out of the normal-state window at -40 C.
+- Without the start-up cell the resistor-only state holds at -40 C at every corner and at ss_cold and 27 C; elsewhere the second op-amp escapes it alone. The zero state always escapes alone through the op-amp's clamped GATE pull-down.
+- The peak supply current first read numerical ringing at t = 0 (74 uA at code 63); the peak is read from 1 us on.
