@@ -39,7 +39,7 @@ Every figure below names the run that made it and whether it comes from the mode
 | PSRR at DC | every corner, -40, 27, 125 C | 48.4 | | 64.7 | dB | psrr bench |
 | PSRR at 100 kHz | every corner, -40, 27, 125 C | 44.9 | | 60.8 | dB | psrr bench |
 | supply current | tt, settled | | 27.7 | | uA | idd bench |
-| supply current | crossings of the ranges | 21.3 | | 32.3 | uA | idd bench, `make crossings` (doc/crossings.md) |
+| supply current | crossings of the ranges | 23.9 | | 33.2 | uA | idd bench, `make crossings` (doc/crossings.md) |
 | start-up, VREF within 1% | 10 us ramp, no initial conditions, codes 0, 31, 63, every corner and temperature | 22.4 | 34.2 (tt, 27 C) | 45.2 | us | startup bench |
 | start-up over samples | tt and ss_cold, -40 and 27 C, 20 samples | 23.7 | | 38.7 | us | startup bench |
 | VREF peak during start-up | every corner and temperature | 0.776 | | 0.787 | V | startup bench |
