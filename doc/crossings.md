@@ -48,7 +48,7 @@ Every figure below is from one run of `make crossings CROSSING_JOBS=3` on 2026-1
 | model_code0 | at least -0.1, at most 0.1 | -0.0154042 %, met | -0.00512838 %, met | 0.00270598 %, met | -0.0177612 %, met |
 | model_code63 | at least -0.1, at most 0.1 | 0.0482453 %, met | 0.0361126 %, met | 0.0407391 %, met | 0.0398491 %, met |
 
-- Every row of the specification is met at the four crossings, and so is every design row but one: startup_mbias, MBIAS's peak current in start-up over its settled value, is 2.03 at ff_high_rc and -40 C against our budget of 2 (1.87 at ff_hot, -40 C, in the CI run). High R lowers the settled current through MBIAS's 48 source units while the pull-down's drive is set by its own resistor bias, so the ratio rises. We have not mended it; it stays listed in signoff/pending with this figure.
+- Every row of the specification is met at the four crossings, and so is every design row but one: startup_mbias, MBIAS's peak current in start-up over its settled value, is 2.03 at ff_high_rc and -40 C against our budget of 2 (1.87 at ff_hot, -40 C, in the CI run). High R lowers the settled current through MBIAS's 48 source units while the pull-down's drive is set by its own resistor bias, so the ratio rises. One attempt, 14 pull-down units in place of 16 in a copy, made it worse (2.057; `signoff sim crossings/crossings.toml startup --corner ff_high_rc`), so the overshoot comes from the loop's own response rather than the pull-down's strength. It stays listed in signoff/pending with this figure.
 - No block stopped working: every run stayed in the normal-state window and gave its figures.
 - The smallest margins: PSRR at DC 45.8 dB at ss_low_rc and 125 C, the supply current 33.2 uA at ss_low_rc, and the op-amp's tail VDS 112.6 mV at ss_low_rc.
 

@@ -109,3 +109,8 @@ Figures from the startup bench (codes 0, 31 and 63, worst of the three) on the e
 - No seed of the 20 held the resistor-only state without the start-up cell with the second op-amp, so the bench puts a 5 mV offset source at the op-amp's inverting input in every case and sample (20 times the offset sigma budget); 6 mV took the PTAT voltage out of the normal-state window at -40 C.
 - Without the start-up cell the resistor-only state holds at -40 C at every corner and at ss_cold and 27 C; elsewhere the second op-amp escapes it alone. The zero state always escapes alone through the op-amp's clamped GATE pull-down.
 - The peak supply current first read numerical ringing at t = 0 (74 uA at code 63); the peak is read from 1 us on.
+
+## MBIAS start-up peak over budget at one crossing (open)
+- Seen: MBIAS's peak current in start-up reaches 2.03 times its settled value at ff_high_rc (ff, 1.98 V, high R and C) and -40 C, against our budget of 2 (`make crossings`); 1.87 at worst at the locked corners.
+- Attempt 1: 14 pull-down units in place of 16 (in a copy): 2.057 there, worse, while ss_cold and 125 C stayed at 45.1 us. The overshoot is the loop's own, not the pull-down's.
+- Not mended yet; listed in signoff/pending.
