@@ -83,10 +83,11 @@ XCP4 YP3 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.121
 * inverter
 XCN3 Z Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCP5 Z Y VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* GATE pull-down while clamped, 1.4 to 5 uA: with no bias GATE falls until MBIAS conducts
-* and the clamp lets go; two L=8u in series: with one L=20u the start-up run fails its first step
+* GATE pull-down while clamped: with no bias GATE falls until MBIAS conducts and the clamp lets go
+* three L=8u in series: MBIAS peak under 2x at ff, high R, -40 C; one L=20u fails the start-up run's first step
 XGP1 OUT Y NGP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGP2 NGP Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGP2 NGP Y NGP2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGP3 NGP2 Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * switch X to D1, lvt W=2u: holds X to D1 when cold, with the pair pulling X down
 XCS X Z D1 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
