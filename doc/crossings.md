@@ -30,7 +30,7 @@ Every figure below is from one run of `make crossings CROSSING_JOBS=3` on 2026-1
 | psrr_dc | at least 45 | 62.54985 dB at temp=125, met | 48.17166 dB at temp=125, met | 45.75555 dB at temp=125, met | 61.82053 dB at temp=-40, met |
 | psrr_100k | at least 35 | 47.12082 dB at temp=-40, met | 45.20449 dB at temp=-40, met | 43.91491 dB at temp=-40, met | 46.34171 dB at temp=-40, met |
 | supply_current | at most 40 | 25.54718 uA, met | 30.42066 uA, met | 33.16914 uA, met | 23.92402 uA, met |
-| startup | at most 50 | 41.29 us at temp=125, met | 41.14 us at temp=125, met | 37.87 us at temp=125, met | 42.62 us at temp=125, met |
+| startup | at most 50 | 43.18 us at temp=125, met | 42.31 us at temp=125, met | 38.17 us at temp=125, met | 43.97 us at temp=125, met |
 | phase_margin | at least 45 | 71.02 deg at temp=125, met | 60.11 deg at temp=125, met | 62.7 deg at temp=125, met | 69.47 deg at temp=125, met |
 | model_agreement | at most 0.1 | 0.00584693 %, met | 0.00640048 %, met | 0.0258332 %, met | 0.00940897 %, met |
 | opamp_offset | at least -100, at most 100 | -34.33 uV, met | -76.89 uV, met | -48.89 uV, met | -57.75 uV, met |
@@ -38,9 +38,9 @@ Every figure below is from one run of `make crossings CROSSING_JOBS=3` on 2026-1
 | opamp_gain | at least 80 | 89.9 dB, met | 86.54 dB, met | 93.01 dB, met | 85.62 dB, met |
 | opamp_pair_vds | at least 0 | 593.3 mV, met | 310.6 mV, met | 208.5 mV, met | 698.7 mV, met |
 | opamp_tail_vds | at least 100 | 133.3 mV, met | 143.3 mV, met | 112.6 mV, met | 164.8 mV, met |
-| falsestate_escape | at most 50 | 35.43 us at temp=125, met | 28.11 us at temp=125, met | 29.08 us at temp=125, met | 33.36 us at temp=125, met |
+| falsestate_escape | at most 50 | 35.5 us at temp=125, met | 28.11 us at temp=125, met | 29.51 us at temp=125, met | 33.54 us at temp=125, met |
 | startup_peak | at most 0.83 | 0.7873 V at temp=125, met | 0.7847 V at temp=125, met | 0.7862 V at temp=125, met | 0.7861 V at temp=125, met |
-| startup_mbias | at most 2 | 1.961 times at temp=-40, met | 1.713 times at temp=-40, met | 1.669 times at temp=27, met | 2.028 times at temp=-40, **missed** |
+| startup_mbias | at most 2 | 1.827 times at temp=-40, met | 1.664 times at temp=-40, met | 1.646 times at temp=-40, met | 1.875 times at temp=-40, met |
 | trim_code0 | at least 2.2 | 4.31451 %, met | 4.0554 %, met | 4.22112 %, met | 4.15627 %, met |
 | trim_code63 | at least -50, at most -2.7 | -3.65645 %, met | -3.90599 %, met | -3.74689 %, met | -3.80711 %, met |
 | trim_step | at most 0.25 | 0.186071 %, met | 0.178607 %, met | 0.186545 %, met | 0.177295 %, met |
@@ -48,7 +48,8 @@ Every figure below is from one run of `make crossings CROSSING_JOBS=3` on 2026-1
 | model_code0 | at least -0.1, at most 0.1 | -0.0154042 %, met | -0.00512838 %, met | 0.00270598 %, met | -0.0177612 %, met |
 | model_code63 | at least -0.1, at most 0.1 | 0.0482453 %, met | 0.0361126 %, met | 0.0407391 %, met | 0.0398491 %, met |
 
-- Every row of the specification is met at the four crossings, and so is every design row but one: startup_mbias, MBIAS's peak current in start-up over its settled value, is 2.03 at ff_high_rc and -40 C against our budget of 2 (1.87 at ff_hot, -40 C, in the CI run). High R lowers the settled current through MBIAS's 48 source units while the pull-down's drive is set by its own resistor bias, so the ratio rises. One attempt, 14 pull-down units in place of 16 in a copy, made it worse (2.057; `signoff sim crossings/crossings.toml startup --corner ff_high_rc`), so the overshoot comes from the loop's own response rather than the pull-down's strength. It stays listed in signoff/pending with this figure.
+- The startup, falsestate_escape, startup_peak and startup_mbias rows and the op-amp's rows above are from a rerun of those three benches at the four crossings after the op-amp's clamp pull-down went from two to three units in series (commit 252c52c; `signoff sim -j 2 crossings/crossings.toml opamp falsestate startup --corner CORNER --samples 0`); the other rows are from the run named above, whose DC and small-signal figures that pull-down, off in normal operation, does not enter.
+- Every row, of the specification and our own, is met at the four crossings. In the run named above, with two units in the pull-down, startup_mbias gave 2.03 at ff_high_rc and -40 C against our budget of 2; 14 start-up pull-down units in place of 16 made it worse (2.057), and the weaker clamp pull-down brought it to 1.875 while the start-up at ss_cold and 125 C went from 45.2 to 47.0 us (design failures).
 - No block stopped working: every run stayed in the normal-state window and gave its figures.
 - The smallest margins: PSRR at DC 45.8 dB at ss_low_rc and 125 C, the supply current 33.2 uA at ss_low_rc, and the op-amp's tail VDS 112.6 mV at ss_low_rc.
 

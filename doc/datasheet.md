@@ -32,18 +32,18 @@ Every figure below names the run that made it and whether it comes from the mode
 | parameter | conditions | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
 | VREF after trim | 27 C, each corner's process and supply, the code of its own sweep | 749.63 | 750.40 (tt) | 750.40 | mV | drift bench (-0.050 to +0.054%) |
-| VREF after trim, mismatch | 27 C, 1.8 V, 20 samples at tt | -0.058 | | +0.076 | % | trim bench |
+| VREF after trim, mismatch | 27 C, 1.8 V, 20 samples at tt | -0.057 | | +0.075 | % | trim bench |
 | VREF before trim | code 31, 27 C, 1.8 V, mean and 3 sigma of 20 samples | 737.8 | 748.0 | 758.3 | mV | trim bench |
 | drift, box, after the 27 C trim | -40 to 125 C | | 3.3 (tt) | 5.3 (ff_hot) | ppm/C | drift bench, 3.6 at ss_cold |
-| drift of each sample after its own trim | tt, 20 samples | 1.7 | | 24.4 | ppm/C | trim bench |
+| drift of each sample after its own trim | tt, 20 samples | 1.7 | | 24.5 | ppm/C | trim bench |
 | PSRR at DC | every corner, -40, 27, 125 C | 48.4 | | 64.7 | dB | psrr bench |
 | PSRR at 100 kHz | every corner, -40, 27, 125 C | 44.9 | | 60.8 | dB | psrr bench |
 | supply current | tt, settled | | 27.7 | | uA | idd bench |
 | supply current | crossings of the ranges | 23.9 | | 33.2 | uA | idd bench, `make crossings` (doc/crossings.md) |
-| start-up, VREF within 1% | 10 us ramp, no initial conditions, codes 0, 31, 63, every corner and temperature | 22.4 | 34.2 (tt, 27 C) | 45.2 | us | startup bench |
-| start-up over samples | tt and ss_cold, -40 and 27 C, 20 samples | 23.7 | | 38.7 | us | startup bench |
+| start-up, VREF within 1% | 10 us ramp, no initial conditions, codes 0, 31, 63, every corner and temperature | 23.1 | 34.9 (tt, 27 C) | 47.0 | us | startup bench |
+| start-up over samples | tt and ss_cold, -40 and 27 C, 20 samples | 27.6 | | 40.4 | us | startup bench |
 | VREF peak during start-up | every corner and temperature | 0.776 | | 0.787 | V | startup bench |
-| escape from a false state | resistor-only, GATE low, 1 ms ramp | 16.1 | | 44.1 | us | falsestate bench |
+| escape from a false state | resistor-only, GATE low, 1 ms ramp | 16.1 | | 44.0 | us | falsestate bench |
 | loop phase margin | codes 0, 24, 31, 63, every corner and temperature | 60.3 | | 72.6 | deg | loop bench |
 | trim range, code 0 | 27 C, 1.8 V, every corner | +4.06 | | +4.31 | % | trim bench |
 | trim range, code 63 | 27 C, 1.8 V, every corner | -3.91 | | -3.66 | % | trim bench |
@@ -58,7 +58,7 @@ Every figure below names the run that made it and whether it comes from the mode
 3. Pick the code with the model: `fit.pick_code(measured, 0.75, fit.pick_params(measured))` in model/fit.py. It takes the measured VREF and the unit counts alone, and solves the code's shift of Q1's base-emitter voltage with the loop's own response.
 4. Store the code in the chip's fuses or registers that drive the TRIM pins.
 
-Over the trim bench's 20 samples at tt, the model's code from the one measurement lands on the sweep's code or one beside it (1 code at most), and VREF at the model's code is within -0.058% to +0.076% of 0.75 V (rows model_code_pick and model_code_vref of the CI run). At the nominal die the model picks code 30 at tt against the sweep's 29 (model bench); both are within 0.06% of 0.75 V.
+Over the trim bench's 20 samples at tt, the model's code from the one measurement lands on the sweep's code or one beside it (1 code at most), and VREF at the model's code is within -0.057% to +0.075% of 0.75 V (rows model_code_pick and model_code_vref of the CI run). At the nominal die the model picks code 30 at tt against the sweep's 29 (model bench); both are within 0.06% of 0.75 V.
 
 ## Noise
 

@@ -66,7 +66,7 @@ The budget is 0.4 mV sigma, and the normal-state window asks for abs(V(B) - V(A)
 ## Start-up met 50 us with no margin (first op-amp)
 - Seen: 50.0 us at ss_cold and 27 C in the sign-off run (design figure 30 us); VREF overshoots to about 1.75 V at 25 us, with a surge of 143 uA of supply current, then falls with the Rout*Cout time constant.
 - Cause, from the start-up bench's waveforms: the core sits near a PTAT voltage of 62 mV, close to the detector's trip, for about 10 us; the B sink then drives the op-amp to pull GATE to the rail until the detector trips.
-- Fix: the op-amp's clamp and the start-up cell below; the peak is now 0.79 V at most and the worst start-up 45.2 us (startup bench, ss_cold, 125 C).
+- Fix: the op-amp's clamp and the start-up cell below; the peak is now 0.79 V at most and the worst start-up 47.0 us (startup bench, ss_cold, 125 C).
 
 ## Trim step compressed by the DAC's degeneration
 - Seen: with the mirror, bias and DAC units degenerated alike (one shared resistor string under all 48 + TRIM DAC units), the trim step fell from 0.235% to 0.07%, and the range with it.
@@ -98,7 +98,7 @@ The degenerated mirror gave the loop margin to spare (finding R15 of the review)
 ## Start-up overshoot and the 35 us design figure
 Figures from the startup bench (codes 0, 31 and 63, worst of the three) on the extracted core, `signoff sim signoff/loubri.toml startup --samples 20 -j 3`.
 - Seen with the first op-amp: 51.8 to 53.5 us at ss_cold and VREF peaks of 0.99 to 1.26 V; the clamp held X at VDD while NB rose and the second-stage sink pulled GATE to about 0.1 V. Fixed in the op-amp (above): peak 0.79 V.
-- The design figure of 35 us is missed at ss_cold and 125 C. Attempt 1, a 5:1 detector: 49.99 us, but 52.7 nA of B sink stayed on in the normal state for 1 of 20 samples at ff_hot, -40 C. Attempt 2, a second weak pull-down tripping near the normal PTAT voltage: 46.9 us, but 1.3 to 2.9 uA stayed on in normal operation and moved VREF by +0.5 to +0.8%. Attempt 3, kept: the start-up bias from a string of 12 res_high_po units (w=0.35 l=200) in place of a grounded-gate pfet, which narrows the pull-down's spread over the corners from 3.2 to 12 uA to 5.6 to 10 uA, and 16 pull-down units: 45.2 us. The rest is VREF's Rout*Cout of about 6.3 us there: VREF needs about 29 us once the current is right, and the core turns on at about 10.5 us. The specification's 50 us is met everywhere, over the samples too.
+- The design figure of 35 us is missed at ss_cold and 125 C. Attempt 1, a 5:1 detector: 49.99 us, but 52.7 nA of B sink stayed on in the normal state for 1 of 20 samples at ff_hot, -40 C. Attempt 2, a second weak pull-down tripping near the normal PTAT voltage: 46.9 us, but 1.3 to 2.9 uA stayed on in normal operation and moved VREF by +0.5 to +0.8%. Attempt 3, kept: the start-up bias from a string of 12 res_high_po units (w=0.35 l=200) in place of a grounded-gate pfet, which narrows the pull-down's spread over the corners from 3.2 to 12 uA to 5.6 to 10 uA, and 16 pull-down units: 45.2 us, then 47.0 us once the op-amp's clamp pull-down was weakened for the MBIAS peak (below). The rest is VREF's Rout*Cout of about 6.3 us there: VREF needs about 29 us once the current is right, and the core turns on at about 10.5 us. The specification's 50 us is met everywhere, over the samples too.
 - A delayed B sink through an RC on S stalled the core at ss_cold and 125 C (S is fed by about 5 nA); dropped. An over-current limiter that pulls GATE up at 1.4 times the PTAT voltage cut the MBIAS peak from 2.3 to 1.7 times, but VREF still reached 1.0 V with the first op-amp; dropped.
 - The B sink switch leaked 0.73 nA at ff_hot and 125 C; L=4 um takes it to 0.31 nA.
 
@@ -110,7 +110,7 @@ Figures from the startup bench (codes 0, 31 and 63, worst of the three) on the e
 - Without the start-up cell the resistor-only state holds at -40 C at every corner and at ss_cold and 27 C; elsewhere the second op-amp escapes it alone. The zero state always escapes alone through the op-amp's clamped GATE pull-down.
 - The peak supply current first read numerical ringing at t = 0 (74 uA at code 63); the peak is read from 1 us on.
 
-## MBIAS start-up peak over budget at one crossing (open)
+## MBIAS start-up peak over budget at one crossing
 - Seen: MBIAS's peak current in start-up reaches 2.03 times its settled value at ff_high_rc (ff, 1.98 V, high R and C) and -40 C, against our budget of 2 (`make crossings`); 1.87 at worst at the locked corners.
 - Attempt 1: 14 pull-down units in place of 16 (in a copy): 2.057 there, worse, while ss_cold and 125 C stayed at 45.1 us. The overshoot is the loop's own, not the pull-down's.
-- Not mended yet; listed in signoff/pending.
+- Attempt 2, kept: the op-amp's GATE pull-down while clamped of three L=8 um units in series in place of two: 1.875 there (`signoff sim crossings/crossings.toml startup --corner ff_high_rc`), every start-up and false-state row met at the locked corners and the crossings, the worst start-up 47.0 us at ss_cold and 125 C (from 45.2).

@@ -5,7 +5,7 @@ The netlist column says which cells each bench simulated extracted from the draw
 
 ## loubri_core
 
-`signoff run signoff/loubri_core.toml`, 2026-12-25 14:48 UTC: SIGNOFF PASS.
+`signoff run signoff/loubri_core.toml`, 2026-12-25 15:50 UTC: SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -13,7 +13,7 @@ The netlist column says which cells each bench simulated extracted from the draw
 
 ## loubri
 
-`signoff run signoff/loubri.toml`, 2026-12-25 15:06 UTC: SIGNOFF PASS.
+`signoff run signoff/loubri.toml`, 2026-12-25 16:01 UTC: SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -21,32 +21,32 @@ The netlist column says which cells each bench simulated extracted from the draw
 | VREF error at 27 C after trim, each corner's process and supply | at least -0.5, at most 0.5 | 0.053569 | % | tt | -0.049838 | 0.053569 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
 | Drift after a 27 C trim, box method, -40 to 125 C | at most 30 | 5.2628 | ppm/C | ff_hot | 3.3001 | 5.2628 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
 | Drift after a 27 C trim, stretch goal | at most 15 | 5.2628 | ppm/C | ff_hot | 3.3001 | 5.2628 | met on the schematic (stretch) | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| VREF error at 27 C and 1.8 V after a code sweep, 20 mismatch samples | at least -0.5, at most 0.5 | 0.075719 | % | tt sample 1 | -0.058053 | 0.075719 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| VREF error at 27 C and 1.8 V after a code sweep, 20 mismatch samples | at least -0.5, at most 0.5 | 0.075492 | % | tt sample 1 | -0.057478 | 0.075492 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
 | VREF before trim at the nominal code, mean and 3 sigma over 20 mismatch samples | no limit | 0.73776 | V | tt, 3sigma of 20 samples | 0.73776 | 0.75827 | measured on the schematic (stretch) | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
 | PSRR at DC | at least 45 | 48.38 | dB | ss_cold temp=125 | 48.38 | 64.725 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| PSRR at 100 kHz | at least 35 | 44.863 | dB | ff_hot temp=-40 | 44.863 | 60.791 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
+| PSRR at 100 kHz | at least 35 | 44.863 | dB | ff_hot temp=-40 | 44.863 | 60.79 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
 | Supply current, settled, typical corner | at most 40 | 27.682 | uA | tt | 27.682 | 27.682 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| VREF within 1% after a 10 us supply ramp with no initial conditions | at most 50 | 45.15 | us | ss_cold temp=125 | 22.37 | 45.15 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
+| VREF within 1% after a 10 us supply ramp with no initial conditions | at most 50 | 47.01 | us | ss_cold temp=125 | 23.13 | 47.01 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
 | Phase margin of the op-amp loop | at least 45 | 60.3 | deg | ff_hot temp=125 | 60.3 | 72.63 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
 | Model against transistors on VREF, -40 to 125 C | at most 0.1 | 0.0063484 | % | ff_hot | 0.0061452 | 0.0063484 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
 | Op-amp offset at 27 C on a replica load, systematic part | at least -100, at most 100 | -57.8 | uV | ff_hot | -57.8 | -52.35 | met on the schematic | schematic |
-| Op-amp offset at 27 C on a replica load, random and systematic, sigma over 20 mismatch samples | at most 250 | 173.03 | uV | tt, sigma of 20 samples | 173.03 | 173.03 | met on the schematic | schematic |
+| Op-amp offset at 27 C on a replica load, random and systematic, sigma over 20 mismatch samples | at most 250 | 173.04 | uV | tt, sigma of 20 samples | 173.04 | 173.04 | met on the schematic | schematic |
 | Op-amp offset change from -40 to 125 C, finite gain included | at most 40 | 10.82 | uV | ss_cold | 4.259 | 10.82 | met on the schematic | schematic |
 | Op-amp DC gain at 27 C | at least 80 | 86.67 | dB | ff_hot | 86.67 | 88.83 | met on the schematic | schematic |
 | Input pair VDS above 4 VT + 50 mV, worst over -40 to 125 C | at least 0 | 235 | mV | ss_cold | 235 | 669 | met on the schematic | schematic |
 | Tail VDS, worst over -40 to 125 C | at least 100 | 131.8 | mV | ss_cold | 131.8 | 144.6 | met on the schematic | schematic |
-| Escape from a resistor-only state, from GATE held low, and after a 1 ms ramp | at most 50 | 44.06 | us | ss_cold temp=125 | 16.08 | 44.06 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| Escape from the false states over 20 mismatch samples | at most 50 | 27.23 | us | tt temp=27 sample 14 | 17.88 | 27.23 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| Start-up from a 10 us ramp over 20 mismatch samples, worst of codes 0, 31 and 63 | at most 50 | 38.73 | us | ss_cold temp=27 sample 12 | 23.72 | 38.73 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| Highest VREF during start-up, codes 0, 31 and 63 | at most 0.83 | 0.7865 | V | ss_cold temp=125 | 0.7764 | 0.7865 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| Highest MBIAS current during start-up over its settled value, from the drop across its source resistors, codes 0, 31 and 63 | at most 2 | 1.866 | times | ff_hot temp=-40 | 1.207 | 1.866 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
+| Escape from a resistor-only state, from GATE held low, and after a 1 ms ramp | at most 50 | 44.04 | us | ss_cold temp=125 | 16.08 | 44.04 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
+| Escape from the false states over 20 mismatch samples | at most 50 | 27.34 | us | tt temp=27 sample 10 | 18.91 | 27.34 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
+| Start-up from a 10 us ramp over 20 mismatch samples, worst of codes 0, 31 and 63 | at most 50 | 40.42 | us | ss_cold temp=27 sample 18 | 27.61 | 40.42 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
+| Highest VREF during start-up, codes 0, 31 and 63 | at most 0.83 | 0.7865 | V | ss_cold temp=125 | 0.7758 | 0.7865 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
+| Highest MBIAS current during start-up over its settled value, from the drop across its source resistors, codes 0, 31 and 63 | at most 2 | 1.745 | times | ff_hot temp=-40 | 1.213 | 1.745 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
 | VREF at code 0 against 0.75 V, 27 C and 1.8 V: the untrimmed mean and 3 sigma (-0.26% and 0.46% over 20 samples, tt) and 1% beyond | at least 2.2 | 4.0554 | % | ff_hot | 4.0554 | 4.3145 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
 | VREF at code 63 against 0.75 V, 27 C and 1.8 V: the untrimmed mean and 3 sigma (-0.26% and 0.46% over 20 samples, tt) and 1% beyond | at least -50, at most -2.7 | -3.6564 | % | ss_cold | -3.906 | -3.6564 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
 | Largest step of the 64-code sweep at 27 C and 1.8 V | at most 0.25 | 0.18607 | % | ss_cold | 0.17861 | 0.18607 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
 | Steps of the 64-code sweep against the direction of the range | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| Drift of each mismatch sample after its own 27 C trim at 1.8 V, box method | at most 30 | 24.417 | ppm/C | tt sample 14 | 1.7323 | 24.417 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| Drift of each mismatch sample after its own 27 C trim at 1.8 V, box method | at most 30 | 24.468 | ppm/C | tt sample 14 | 1.7348 | 24.468 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
 | Noise of one res_high_po unit at 1 kHz over sqrt(4kTR): the models give the resistors their thermal noise | at least 0.95, at most 1.05 | 1 |  | tt temp=27 | 1 | 1 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
 | Model against transistors on VREF at code 0, 27 C: the trim range in the model | at least -0.1, at most 0.1 | -0.017431 | % | ff_hot | -0.017431 | -0.0030355 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
 | Model against transistors on VREF at code 63, 27 C: the trim range in the model | at least -0.1, at most 0.1 | 0.043334 | % | tt | 0.041302 | 0.043334 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
 | The model's code from one 27 C measurement against the code sweep's, each mismatch sample | at most 1 | 1 | codes | tt sample 13 | 0 | 1 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| VREF at the model's code against 0.75 V, 27 C and 1.8 V, each mismatch sample | at least -0.5, at most 0.5 | 0.075719 | % | tt sample 1 | -0.058053 | 0.075719 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| VREF at the model's code against 0.75 V, 27 C and 1.8 V, each mismatch sample | at least -0.5, at most 0.5 | 0.075492 | % | tt sample 1 | -0.057478 | 0.075492 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
