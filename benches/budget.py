@@ -77,15 +77,14 @@ def main():
             f"wrdata budget_{name}.txt v(vref)",
             f"alter {device} {key} = {rest}" if key == "dc" else f"alter {device} = {rest}",
         ]
-    deck = reference.deck(run, 1.8, {"title": "budget", "code": reference.NOMINAL_CODE, "control": "\n".join(lines)})
-    deck = deck.replace(reference.top_cell(), probed_core() + "\n" + top())
+    top_text = probed_core() + "\n" + top()
+    deck = reference.deck(run, 1.8, {"title": "budget", "code": reference.NOMINAL_CODE, "top": top_text, "control": "\n".join(lines)})
     path = run.folder / "budget.sp"
     path.write_text(deck)
     ngspice.run(path, run.folder)
 
     def vref(name):
-        _, data = ngspice.read_wrdata(run.folder / f"budget_{name}.txt", ["vref"])
-        return float(data["vref"][0])
+        return ngspice.read_point(run.folder / f"budget_{name}.txt", "vref")
 
     base = vref("base")
     moved = {name: vref(name) for name in cases}

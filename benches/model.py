@@ -31,11 +31,7 @@ set num_threads=1
     path = run.folder / "unit.sp"
     path.write_text(deck)
     ngspice.run(path, run.folder)
-    values = []
-    for k in range(len(temps)):
-        _, data = ngspice.read_wrdata(run.folder / f"unit{k}.txt", ["r"])
-        values.append(float(data["r"][0]))
-    values = np.array(values)
+    values = np.array([ngspice.read_point(run.folder / f"unit{k}.txt", "r") for k in range(len(temps))])
     if not np.all((values > 5e3) & (values < 20e3)):
         raise SystemExit(f"resistor unit: {values.tolist()} ohm, not near 10 kohm")
     return values
@@ -70,8 +66,7 @@ set num_threads=1
     ngspice.run(path, run.folder)
 
     def read(name):
-        _, data = ngspice.read_wrdata(run.folder / f"{name}.txt", ["v"])
-        return float(data["v"][0])
+        return ngspice.read_point(run.folder / f"{name}.txt", "v")
 
     return np.array([read(f"model_t{k}") for k in range(len(temps))]), {c: read(f"model_c{c}") for c in codes}
 
@@ -81,9 +76,9 @@ def main():
     vdd = run.vdd
     code = reference.NOMINAL_CODE
 
-    # transistors: the nominal code from scratch, every code at 27 C, then temperature
-    start, nodes = reference.operating_point(run, vdd, code)
-    codes, sweep = reference.code_sweep(run, vdd, nodes)
+    # transistors: the nominal code from scratch, every code at 27 C and the sweep's pick,
+    # then temperature at the nominal code, where the fit's block results are taken
+    sweep_code, start, nodes, codes, sweep = reference.trim(run, vdd)
     temps, data = reference.temperature_sweep(run, vdd, code, nodes)
     units = unit_resistance(run, FIT_TEMPS)
 
@@ -103,7 +98,6 @@ def main():
     error_c = [(model_c[c] - sweep["vref"][c]) / sweep["vref"][c] * 100 for c in ends]
 
     # the code pick from one measurement at 27 C, against the sweep's
-    sweep_code = int(np.argmin(np.abs(sweep["vref"] - reference.TARGET_V)))
     model_code, _ = fit.pick_code(start["vref"], reference.TARGET_V, p)
 
     figures = {

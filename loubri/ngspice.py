@@ -136,3 +136,12 @@ def read_wrdata(path, names, complex_values=False):
         else:
             vectors[name] = table[:, start + 1].copy()
     return x.copy(), vectors
+
+
+def read_point(path, name):
+    """The one value of a wrdata file that an operating point wrote."""
+    _, data = read_wrdata(path, [name])
+    values = data[name]
+    if values.size != 1:
+        raise SimulationError(f"{Path(path).name}: {values.size} points, expected one operating point")
+    return float(values[0])

@@ -78,7 +78,7 @@ def deck(run, vdd, analysis):
     return f"""loubri {analysis['title']}
 .include {run.header}
 .include {run.netlist}
-{top_cell()}
+{analysis.get('top') or top_cell()}
 * SUPPLY AND PINS
 Vdd VDD 0 {vdd}
 {bits}

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from loubri.ngspice import SimulationError, failure_lines, read_wrdata, run
+from loubri.ngspice import SimulationError, failure_lines, read_point, read_wrdata, run
 
 CASES = Path(__file__).parent / "cases"
 
@@ -184,3 +184,23 @@ def test_wrdata_wrong_vector_count_fails():
 def test_wrdata_complex_expects_three_columns():
     with pytest.raises(SimulationError, match="expected 6 numbers"):
         read_wrdata(CASES / "wrdata_pair.dat", ["a", "b"], complex_values=True)
+
+
+# ONE POINT
+def test_read_point_known_answer(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text(" 0.0000000000e+00  7.4967477179e-01\n")
+    assert read_point(path, "vref") == pytest.approx(0.74967477179, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["0 0.75\n1 0.76\n", "", "0 garbage\n"])
+def test_read_point_not_one_point_fails(tmp_path, text):
+    path = tmp_path / "op.txt"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        read_point(path, "vref")
+
+
+def test_read_point_missing_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        read_point(tmp_path / "none.txt", "vref")
