@@ -12,7 +12,7 @@ Vos A AN {vos}
 XAMP VDD VSS B AN GATE IB loubri_opamp
 XTRIM VDD VSS E1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DK0 DK1 DK2 DK3 DK4 DK5 loubri_trim
 XSTART VST VSS B EQB GATE loubri_startup
-XCOUT VREF VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCOUT VREF VSS sky130_fd_pr__cap_mim_m3_1 w=84 l=84
 .ends loubri_bench
 
 * CASES

@@ -10,6 +10,7 @@ XTRIM VDD VSS E1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DK0 DK1 DK2 DK3 DK4 DK5 lou
 XSTART VDD VSS B EQB GATE loubri_startup
 
 * OUTPUT FILTER
-* 20 pF with Rout: pole near 37 kHz, supply rejection at 100 kHz
-XCOUT VREF VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* 14 pF with Rout: pole near 53 kHz, supply rejection at 100 kHz
+* no larger: its Rout*Cout tail is most of the start-up time
+XCOUT VREF VSS sky130_fd_pr__cap_mim_m3_1 w=84 l=84
 .ends loubri

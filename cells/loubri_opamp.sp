@@ -4,7 +4,7 @@
 * diode, two units: every bias current is a count of these
 XMD1 IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD2 IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail, eight units, 4 IB: pair gm, and the load node settles within the start-up
+* tail, twelve units, 6 IB: the load node's pole, which sets the start-up tail
 * on IB itself: the first stage is biased as soon as MBIAS conducts
 XMT1 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT2 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -14,6 +14,10 @@ XMT5 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.5
 XMT6 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT7 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT8 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT9 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT10 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT11 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT12 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SINK FILTER
 * 200 kohm, 3.2 pF and the sink gates: pole near 140 kHz
@@ -45,10 +49,9 @@ XM4_6 L4_6 D1 L4_5 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=8 nf=4 ad=4.06 as=4.06
 XM4_7 X D1 L4_6 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=8 nf=4 ad=4.06 as=4.06 pd=30.32 ps=30.32
 
 * SECOND STAGE
-* three units, W/L 1.5 at 6 IB: the load's current density, no systematic offset
+* two units, W/L 1 at 6 IB: the load's current density, no systematic offset
 XM6_1 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM6_2 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM6_3 OUT X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * sink, twelve units, 6 IB
 XM7_1 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM7_2 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -66,8 +69,8 @@ XM7_12 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.
 * COMPENSATION
 * about 65 kohm: zero on the second pole
 XRZ X XZ VSS sky130_fd_pr__res_high_po w=1 l=200
-* about 5.8 pF
-XCC OUT XZ sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+* about 11.6 pF: damps the ringing after the clamp lets go
+XCC OUT XZ sky130_fd_pr__cap_mim_m3_1 w=76 l=76
 
 * BIAS-LOST CLAMP
 * while IB carries less than the pull-up (0.08 to 0.2 uA), X is tied to D1:

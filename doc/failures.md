@@ -114,3 +114,10 @@ Figures from the startup bench (codes 0, 31 and 63, worst of the three) on the e
 - Seen: MBIAS's peak current in start-up reaches 2.03 times its settled value at ff_high_rc (ff, 1.98 V, high R and C) and -40 C, against our budget of 2 (`make crossings`); 1.87 at worst at the locked corners.
 - Attempt 1: 14 pull-down units in place of 16 (in a copy): 2.057 there, worse, while ss_cold and 125 C stayed at 45.1 us. The overshoot is the loop's own, not the pull-down's.
 - Attempt 2, kept: the op-amp's GATE pull-down while clamped of three L=8 um units in series in place of two: 1.875 there (`signoff sim crossings/crossings.toml startup --corner ff_high_rc`), every start-up and false-state row met at the locked corners and the crossings, the worst start-up 47.0 us at ss_cold and 125 C (from 45.2).
+
+## Start-up margin: 40 us at every corner and crossing
+The start-up row was met at 47.0 us (ss_cold, 125 C) against a design figure of 35 us, and 48.6 us at sf, 1.62 V, 125 C, low R and C. We aimed at 40 us at every corner and crossing.
+- Seen, from a copy of the startup bench's deck at ss_cold and 125 C, code 31, with the op-amp's nodes saved: the detector releases at 10.5 us and the clamp at 12.5 us. X was tied to the load node D1 at 1.2 V, far above its settled 0.87 V, so GATE overshoots and then undershoots, the detector fires again at the dip, and D1 (14 pF of load gates) relaxes with about 5 us. V(B) - V(A) is still -1.8 mV at 30 us, 3.3% of VREF through the offset gain, so a smaller Cout alone cannot reach 40 us.
+- Attempt 1, Cout alone: 12 pF gave 40.6 us and 6 pF 37.0 us at code 31 (same copy). Rejected: not enough, and 6 pF costs the rejection at 100 kHz.
+- Attempt 2, the tail at 16 units (8 IB) with the second stage at the same density, Cc doubled and Cout 12 pF: 33.7 us in the copy and 34.4 us on the bench, phase margin 63.2 deg at worst (ff_hot), but the op-amp's systematic offset reached -97.8 uV at ff_hot (budget 100) and the tail's VDS 102.9 mV at ss_cold (budget 100). Rejected for those margins.
+- Attempt 3, kept: the tail at 12 units (6 IB), the second stage two units, Cc 11.6 pF (76 um square) and Cout 14 pF (84 um square). Start-up 38.9 us at ss_cold and 125 C, 39.95 us at worst over the crossings (fs, 1.62 V, 125 C, high R and C), peak VREF 0.815 V at worst (sf, 1.98 V, -40 C); with 12 pF the peak there reached 0.842 V, over our 0.83 V. The op-amp bench gives an offset of -51 uV at worst, a change of 19 uV, 86 dB of gain, a tail VDS of 115 mV and a pair margin of 188 mV (ss_cold), and an offset sigma of 127 uV over 20 samples at tt (173 before); the loop 67.1 deg at worst (ff_hot, 125 C); PSRR at 100 kHz 41.6 dB at worst (ff_hot, -40 C, 44.9 before); supply current 29.1 uA at tt (27.7 before). Runs: `signoff sim signoff/loubri.toml BENCH --corner C --samples 0` for startup, opamp, loop, psrr, idd and falsestate at tt, ss_cold and ff_hot, and `signoff sim crossings/crossings.toml startup --corner C` at the four skewed crossings; schematic op-amp, trim and start-up cells, extracted core.
