@@ -54,7 +54,7 @@ Every figure below names the run that made it and whether it comes from the mode
 ## Trim procedure
 
 1. Power the macro at 1.8 V and 27 C with code 31 on TRIM5 to TRIM0.
-2. Measure VREF once.
+2. Measure VREF once, with an input resistance above 1.2 Gohm. VREF's source is Rout, about 212 kohm, so a meter of R ohms reads low by about 212 kohm/R: a 10 Mohm meter reads 2.08% low, about eleven codes, and 100 Mohm still 0.21%, one code. 1.2 Gohm keeps the error within a tenth of a step of 0.18%, near the largest (trim bench). An electrometer input, or the chip's own ADC behind a unity-gain buffer, serves.
 3. Pick the code with the model: `fit.pick_code(measured, 0.75, fit.pick_params(measured))` in model/fit.py. It takes the measured VREF and the unit counts alone, and solves the code's shift of Q1's base-emitter voltage with the loop's own response.
 4. Store the code in the chip's fuses or registers that drive the TRIM pins.
 
