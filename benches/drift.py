@@ -8,7 +8,8 @@ from loubri import reference
 
 def main():
     run = reference.Run()
-    figures, *_ = reference.trim_and_drift(run, run.vdd)
+    figures, _, nodes, codes, sweep = reference.drift_at_trim(run, run.vdd)
+    figures.update(reference.trim_over_temperature(run, run.vdd, nodes, codes, sweep))
     reference.report(figures)
 
 

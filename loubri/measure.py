@@ -20,7 +20,10 @@ class WindowError(MeasurementError):
 
 # INPUT CHECKS
 def _vector(name, values, minimum):
-    array = np.asarray(values, dtype=float)
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"{name}: not numbers: {error}") from None
     if array.ndim != 1:
         raise MeasurementError(f"{name}: expected a 1-D sequence, got shape {array.shape}")
     if array.size < minimum:
@@ -125,6 +128,37 @@ def trim_steps(codes, values, target):
         "range_lo_pct": float((values.min() - target) / target * 100),
         "range_hi_pct": float((values.max() - target) / target * 100),
     }
+
+
+def _contiguous(codes, values):
+    order = np.argsort(codes)
+    codes = codes[order]
+    gaps = np.flatnonzero(np.diff(codes) != 1)
+    if gaps.size:
+        missing = codes[gaps[0]] + 1
+        raise MeasurementError(f"codes not contiguous: {missing} missing from {codes.tolist()}")
+    return codes, values[order]
+
+
+def step_ptat_error_pct(codes_ref, values_ref, codes, values, temp_c, temp_ref_c=27.0):
+    """Worst step of a code sweep at temp_c against its size at temp_ref_c times T/T_ref, in %.
+
+    The trim steps are PTAT, so each should scale with absolute temperature. Returns the
+    largest abs(step(T) / (step(T_ref) * T/T_ref) - 1) * 100 over all steps, kelvin throughout.
+    """
+    codes_ref, values_ref = _contiguous(*_codes(codes_ref, values_ref, 2))
+    codes, values = _contiguous(*_codes(codes, values, 2))
+    if not np.array_equal(codes_ref, codes):
+        raise MeasurementError(f"codes differ: {codes_ref.tolist()} against {codes.tolist()}")
+    temp_c = _scalar("temp_c", temp_c)
+    temp_ref_c = _scalar("temp_ref_c", temp_ref_c)
+    if temp_c <= -KELVIN_OFFSET or temp_ref_c <= -KELVIN_OFFSET:
+        raise MeasurementError(f"temperatures {temp_c} and {temp_ref_c} C: at or below absolute zero")
+    steps_ref = np.diff(values_ref)
+    if np.any(steps_ref == 0):
+        raise MeasurementError(f"a flat step at {temp_ref_c} C: no size to scale")
+    expected = steps_ref * (temp_c + KELVIN_OFFSET) / (temp_ref_c + KELVIN_OFFSET)
+    return float(np.max(np.abs(np.diff(values) / expected - 1)) * 100)
 
 
 # SETTLING

@@ -147,65 +147,89 @@ def parse_nodes(text):
     return nodes
 
 
+def temperature_tag(temp):
+    """A file name's part for a temperature: none at the trim temperature, '_m40c' at -40 C."""
+    if temp == T_TRIM:
+        return ""
+    return f"_{temp:g}c".replace("-", "m")
+
+
 def operating_point(run, vdd, code, temp=T_TRIM):
     """One DC point at a code, solved from scratch, so it shows where the start-up leaves it.
 
     Returns the point's figures and every node voltage, for a code sweep's .nodeset.
     """
-    control = f"set temp={temp}\nop\n{save(f'code{code}.txt')}\nset width=1000\nprint all > nodes{code}.txt"
-    analysis = {"title": f"code {code}", "code": code, "control": control}
-    ((_, data),) = simulate(run, f"code{code}", vdd, analysis, [f"code{code}.txt"])
-    check_window(np.array([temp]), data, f"code {code}")
-    path = run.folder / f"nodes{code}.txt"
+    name = f"code{code}{temperature_tag(temp)}"
+    nodes = f"nodes{code}{temperature_tag(temp)}.txt"
+    control = f"set temp={temp}\nop\n{save(f'{name}.txt')}\nset width=1000\nprint all > {nodes}"
+    analysis = {"title": f"code {code} at {temp:g} C", "code": code, "control": control}
+    ((_, data),) = simulate(run, name, vdd, analysis, [f"{name}.txt"])
+    check_window(np.array([temp]), data, f"code {code} at {temp:g} C")
+    path = run.folder / nodes
     if not path.is_file():
-        raise ngspice.SimulationError(f"code {code}: no node list {path}")
+        raise ngspice.SimulationError(f"code {code} at {temp:g} C: no node list {path}")
     point = {key: float(values[0]) for key, values in data.items()}
     return point, parse_nodes(path.read_text())
 
 
-def code_sweep(run, vdd, nodes, temp=T_TRIM):
+# the steering switches' drops, each DK node over E1
+DROPS = [f"drop{bit}" for bit in range(6)]
+
+
+def code_sweep(run, vdd, nodes, temp=T_TRIM, drops=False):
     """Every code's DC point in one session.
 
     A point solved from scratch falls back to gmin stepping, about 3 s each; with the
     nodes of one solved point as .nodeset, Newton converges at every code directly.
     The .nodeset only starts the solver: each point is checked against the window.
+    With drops, the sweep's 'drop0' to 'drop5' hold V(DKk) - V(E1) at the last code,
+    where every bit steers into E1.
     """
+    tag = temperature_tag(temp)
     lines = [f"set temp={temp}"]
     for code in range(CODES):
         lines += [f"alter vtrim{bit} = {vdd * ((code >> bit) & 1)}" for bit in range(6)]
-        lines += ["op", save(f"sweep_code{code}.txt")]
-    analysis = {"title": "code sweep", "code": 0, "netlist": nodeset_lines(nodes), "control": "\n".join(lines)}
-    files = [f"sweep_code{code}.txt" for code in range(CODES)]
-    results = simulate(run, "codes", vdd, analysis, files)
+        lines += ["op", save(f"sweep_code{code}{tag}.txt")]
+    if drops:
+        lines += [f"let drop{bit} = v(xdut.dk{bit}) - v(xdut.e1)" for bit in range(6)]
+        lines += [f"wrdata drops{tag}.txt {' '.join(DROPS)}"]
+    analysis = {"title": f"code sweep at {temp:g} C", "code": 0, "netlist": nodeset_lines(nodes), "control": "\n".join(lines)}
+    files = [f"sweep_code{code}{tag}.txt" for code in range(CODES)]
+    results = simulate(run, f"codes{tag}", vdd, analysis, files)
     sweep = {name: [] for name in VECTORS}
     for code, (_, data) in enumerate(results):
-        check_window(np.array([temp]), data, f"code sweep, code {code}")
+        check_window(np.array([temp]), data, f"code sweep at {temp:g} C, code {code}")
         for name in VECTORS:
             sweep[name].append(float(data[name][0]))
-    return np.arange(CODES), {name: np.array(values) for name, values in sweep.items()}
+    sweep = {name: np.array(values) for name, values in sweep.items()}
+    if drops:
+        _, data = ngspice.read_wrdata(run.folder / f"drops{tag}.txt", DROPS)
+        sweep.update({name: np.array([float(data[name][0])]) for name in DROPS})
+    return np.arange(CODES), sweep
 
 
 def nodeset_lines(nodes):
     return "".join(f".nodeset v({name})={value:.9g}\n" for name, value in sorted(nodes.items()))
 
 
-def temperature_sweep(run, vdd, code, nodes, step=T_STEP):
+def temperature_sweep(run, vdd, code, nodes, step=T_STEP, name="temperature", table="sweep.txt"):
     """VREF from -40 to 125 C at one code, one DC point a temperature.
 
     ngspice's dc temp solves each point from scratch through gmin stepping, about 4 s a
     point; the nodes of the 27 C point as .nodeset take most points straight to Newton.
+    The deck is name.sp, and the whole sweep goes to table.
     """
     temps = np.arange(T_LO, T_HI + step / 2, step)
     lines = []
     for k, temp in enumerate(temps):
-        lines += [f"set temp={temp:g}", "op", save(f"temp{k}.txt")]
-    analysis = {"title": "temperature sweep", "code": code, "netlist": nodeset_lines(nodes), "control": "\n".join(lines)}
-    results = simulate(run, "temperature", vdd, analysis, [f"temp{k}.txt" for k in range(temps.size)])
-    data = {name: np.array([float(point[name][0]) for _, point in results]) for name in VECTORS}
-    check_window(temps, data, "temperature sweep")
+        lines += [f"set temp={temp:g}", "op", save(f"{name}{k}.txt")]
+    analysis = {"title": f"temperature sweep, code {code}", "code": code, "netlist": nodeset_lines(nodes), "control": "\n".join(lines)}
+    results = simulate(run, name, vdd, analysis, [f"{name}{k}.txt" for k in range(temps.size)])
+    data = {vector: np.array([float(point[vector][0]) for _, point in results]) for vector in VECTORS}
+    check_window(temps, data, f"temperature sweep, code {code}")
     # the whole sweep in wrdata's layout, for the plots
-    rows = (" ".join(f"{t:.6e} {data[name][k]:.10e}" for name in VECTORS) for k, t in enumerate(temps))
-    (run.folder / "sweep.txt").write_text("\n".join(rows) + "\n")
+    rows = (" ".join(f"{t:.6e} {data[vector][k]:.10e}" for vector in VECTORS) for k, t in enumerate(temps))
+    (run.folder / table).write_text("\n".join(rows) + "\n")
     return temps, data
 
 
@@ -242,6 +266,12 @@ def trim(run, vdd):
 
 
 def trim_and_drift(run, vdd, step=T_STEP):
+    figures, start, _, codes, sweep = drift_at_trim(run, vdd, step)
+    return figures, start, codes, sweep
+
+
+def drift_at_trim(run, vdd, step=T_STEP):
+    """The 27 C trim and the drift at its code: (figures, start point, 27 C nodes, codes, sweep)."""
     code, start, nodes, codes, sweep = trim(run, vdd)
     v_trim = float(sweep["vref"][code])
     temps, data = temperature_sweep(run, vdd, code, nodes, step)
@@ -252,7 +282,37 @@ def trim_and_drift(run, vdd, step=T_STEP):
         "drift_ppm_per_c": measure.box_drift_ppm_per_c(temps, data["vref"], v_trim, T_LO, T_HI),
         "mirror_ratio_change_pct": (ratio.max() - ratio.min()) / ratio.mean() * 100,
     }
-    return figures, start, codes, sweep
+    return figures, start, nodes, codes, sweep
+
+
+# the codes either side of the MSB's turn, where a starved switch shows first
+MSB_CODES = (31, 32)
+
+
+def trim_over_temperature(run, vdd, nodes, codes, sweep, step=T_STEP):
+    """The code sweep at -40 and 125 C and the drift at codes 31 and 32, against the 27 C sweep.
+
+    Each sweep starts from a point solved from scratch at its own temperature.
+    Figures: steps the wrong way at each end, the worst step against its 27 C size
+    times T/T27 (kelvin), the largest switch drop at -40 C and the last code, and
+    the box drift at codes 31 and 32, each against its own 27 C value.
+    """
+    figures = {}
+    ptat_errors = []
+    for temp, end in ((T_LO, "cold"), (T_HI, "hot")):
+        _, start_nodes = operating_point(run, vdd, NOMINAL_CODE, temp)
+        codes_t, sweep_t = code_sweep(run, vdd, start_nodes, temp, drops=temp == T_LO)
+        steps = measure.trim_steps(codes_t, sweep_t["vref"], TARGET_V)
+        figures[f"wrong_steps_{end}"] = steps["wrong_steps"]
+        ptat_errors.append(measure.step_ptat_error_pct(codes, sweep["vref"], codes_t, sweep_t["vref"], temp, T_TRIM))
+        if temp == T_LO:
+            figures["switch_drop_cold_mv"] = max(abs(float(sweep_t[name][0])) for name in DROPS) * 1e3
+    figures["step_ptat_error_pct"] = max(ptat_errors)
+    for code in MSB_CODES:
+        temps, data = temperature_sweep(run, vdd, code, nodes, step, f"temperature_code{code}", f"sweep_code{code}_temperature.txt")
+        v_27 = float(sweep["vref"][list(codes).index(code)])
+        figures[f"drift_code{code}_ppm_per_c"] = measure.box_drift_ppm_per_c(temps, data["vref"], v_27, T_LO, T_HI)
+    return figures
 
 
 def report(figures):

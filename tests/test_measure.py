@@ -12,6 +12,7 @@ from loubri.measure import (
     pick_code,
     ptat_expected,
     settle_time,
+    step_ptat_error_pct,
     trim_steps,
     budget,
     thermal_noise_ratio,
@@ -178,6 +179,87 @@ def test_trim_steps_unsorted_codes():
 def test_trim_steps_bad_input_fails(codes, values):
     with pytest.raises(MeasurementError):
         trim_steps(codes, values, 0.75)
+
+
+# STEPS AGAINST PTAT
+# falling steps of 1, 2 and 3 mV at 27 C; 398.15 / 300.15 K at 125 C
+STEPS_27 = [0.760, 0.759, 0.757, 0.754]
+HOT = 398.15 / 300.15
+
+
+def _scaled(values, factors):
+    """A sweep from 0.75 V whose steps are STEPS_27's times each factor."""
+    steps = np.diff(STEPS_27) * np.asarray(factors)
+    return np.concatenate([[0.75], 0.75 + np.cumsum(steps)])
+
+
+def test_step_ptat_scaled_by_kelvin_passes():
+    assert step_ptat_error_pct(range(4), STEPS_27, range(4), _scaled(STEPS_27, [HOT] * 3), 125.0) == pytest.approx(0.0, abs=1e-9)
+    cold = 233.15 / 300.15
+    assert step_ptat_error_pct(range(4), STEPS_27, range(4), _scaled(STEPS_27, [cold] * 3), -40.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_ptat_celsius_ratio_caught():
+    # steps scaled by 125/27 in Celsius are far off the kelvin ratio
+    result = step_ptat_error_pct(range(4), STEPS_27, range(4), _scaled(STEPS_27, [125.0 / 27.0] * 3), 125.0)
+    assert result == pytest.approx((125.0 / 27.0 / HOT - 1) * 100, rel=1e-9)
+
+
+def test_step_ptat_known_error():
+    # one step 10% over its scaled size
+    result = step_ptat_error_pct(range(4), STEPS_27, range(4), _scaled(STEPS_27, [HOT, HOT * 1.1, HOT]), 125.0)
+    assert result == pytest.approx(10.0, rel=1e-9)
+
+
+def test_step_ptat_double_and_flipped_fail():
+    double = step_ptat_error_pct(range(4), STEPS_27, range(4), _scaled(STEPS_27, [HOT, 2 * HOT, HOT]), 125.0)
+    flipped = step_ptat_error_pct(range(4), STEPS_27, range(4), _scaled(STEPS_27, [HOT, HOT, -HOT]), 125.0)
+    half = step_ptat_error_pct(range(4), STEPS_27, range(4), _scaled(STEPS_27, [0.5 * HOT, HOT, HOT]), 125.0)
+    assert double == pytest.approx(100.0, rel=1e-9)
+    assert flipped == pytest.approx(200.0, rel=1e-9)
+    assert half == pytest.approx(50.0, rel=1e-9)
+
+
+def test_step_ptat_worst_either_order():
+    first = step_ptat_error_pct(range(4), STEPS_27, range(4), _scaled(STEPS_27, [1.3 * HOT, 1.1 * HOT, HOT]), 125.0)
+    last = step_ptat_error_pct(range(4), STEPS_27, range(4), _scaled(STEPS_27, [HOT, 1.1 * HOT, 1.3 * HOT]), 125.0)
+    assert first == pytest.approx(30.0, rel=1e-9)
+    assert last == pytest.approx(30.0, rel=1e-9)
+
+
+def test_step_ptat_unsorted_codes():
+    values = _scaled(STEPS_27, [HOT, 1.2 * HOT, HOT])
+    order = [2, 0, 3, 1]
+    shuffled = step_ptat_error_pct(order, np.array(STEPS_27)[order], [3, 1, 0, 2], values[[3, 1, 0, 2]], 125.0)
+    assert shuffled == pytest.approx(20.0, rel=1e-9)
+
+
+def test_step_ptat_reference_temperature():
+    # a reference at 125 C and a sweep at 27 C: the inverse ratio
+    result = step_ptat_error_pct(range(4), _scaled(STEPS_27, [HOT] * 3), range(4), STEPS_27, 27.0, 125.0)
+    assert result == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "codes_ref, values_ref, codes, values, temp_c",
+    [
+        ([0, 1, 2], [0.76, 0.75, 0.74], [0, 1], [0.76, 0.75], 125.0),
+        ([0, 1, 2], [0.76, 0.75, 0.74], [0, 1, 3], [0.76, 0.75, 0.74], 125.0),
+        ([0, 1, 3], [0.76, 0.75, 0.74], [0, 1, 3], [0.76, 0.75, 0.74], 125.0),
+        ([0, 1, 2], [0.76, 0.75, 0.74], [0, 1, 2], [0.76, math.nan, 0.74], 125.0),
+        ([0, 1, 2], [0.76, 0.75], [0, 1, 2], [0.76, 0.75, 0.74], 125.0),
+        ([0, 1, 2], [0.76, 0.75, 0.75], [0, 1, 2], [0.76, 0.75, 0.74], 125.0),
+        ([0], [0.76], [0], [0.76], 125.0),
+        ([], [], [], [], 125.0),
+        ([0, 1, 2], [0.76, 0.75, 0.74], [0, 1, 2], [0.76, 0.75, 0.74], "hot"),
+        ([0, 1, 2], [0.76, 0.75, 0.74], [0, 1, 2], [0.76, 0.75, 0.74], -300.0),
+        ([0, 1, 2], [0.76, 0.75, 0.74], [0, 1, 2], ["a", "b", "c"], 125.0),
+        ([0, 1, 1], [0.76, 0.75, 0.74], [0, 1, 1], [0.76, 0.75, 0.74], 125.0),
+    ],
+)
+def test_step_ptat_bad_input_fails(codes_ref, values_ref, codes, values, temp_c):
+    with pytest.raises(MeasurementError):
+        step_ptat_error_pct(codes_ref, values_ref, codes, values, temp_c)
 
 
 # SETTLING

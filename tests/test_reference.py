@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from loubri.ngspice import SimulationError
-from loubri.reference import UNITS_R0, UNITS_RD, UNITS_ROUT, UNITS_RP, mirror_ratio, parse_nodes
+from loubri.reference import UNITS_R0, UNITS_RD, UNITS_ROUT, UNITS_RP, mirror_ratio, parse_nodes, temperature_tag
 
 
 # MIRROR RATIO
@@ -53,3 +53,12 @@ def test_nodes_known_answer():
 def test_nodes_garbled_fail(text):
     with pytest.raises(SimulationError):
         parse_nodes(text)
+
+
+# FILE NAMES
+def test_temperature_tags_apart():
+    # the 27 C files keep their names; each end gets its own
+    assert temperature_tag(27.0) == ""
+    assert temperature_tag(-40.0) == "_m40c"
+    assert temperature_tag(125.0) == "_125c"
+    assert temperature_tag(40.0) != temperature_tag(-40.0)

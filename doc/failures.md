@@ -114,3 +114,10 @@ Figures from the startup bench (codes 0, 31 and 63, worst of the three) on the e
 - Seen: MBIAS's peak current in start-up reaches 2.03 times its settled value at ff_high_rc (ff, 1.98 V, high R and C) and -40 C, against our budget of 2 (`make crossings`); 1.87 at worst at the locked corners.
 - Attempt 1: 14 pull-down units in place of 16 (in a copy): 2.057 there, worse, while ss_cold and 125 C stayed at 45.1 us. The overshoot is the loop's own, not the pull-down's.
 - Attempt 2, kept: the op-amp's GATE pull-down while clamped of three L=8 um units in series in place of two: 1.875 there (`signoff sim crossings/crossings.toml startup --corner ff_high_rc`), every start-up and false-state row met at the locked corners and the crossings, the worst start-up 47.0 us at ss_cold and 125 C (from 45.2).
+
+## MSB steering switch starved when cold
+- Seen (review of the drawn circuit, finding R20): every switch into E1 was an lvt W=0.42 L=1, bit 0's size, while bit 5 steers 24 units (about 1.85 uA). The drift bench's new sweeps on that cell, ss_cold (`signoff sim signoff/loubri.toml drift --corner ss_cold --samples 0`, extracted core, schematic trim cell): 369 mV across the bit-5 switch at code 63 and -40 C, one step the wrong way at -40 C, the worst step 274% off its PTAT size, drift 28.3 ppm/C at code 32 against 5.6 at code 31. A throw-away deck on the same netlist gave 3.3, 7.0, 15, 33, 80 and 369 mV across bits 0 to 5: bit 4 was over 50 mV too.
+- Cause: at ss, -40 C and 1.62 V the switch's gate is at VDD and its source at E1 (0.81 V), so it runs near threshold; bit 5's current saturates it and DK5 rises to 1.19 V, out of its units' VSD.
+- Fix: W/L of 0.14 a unit at every bit, the dump switches the same: bits 0 and 1 by length (W=0.42, L=4 and 2), bits 2 to 5 by width at L=1 (0.42, 0.84, 1.68, 3.36). 11.3 to 14.8 mV across the switches at code 63, ss_cold, -40 C (throw-away deck; the bench prints 14.8 mV). Off leakage of the six E1 switches at code 0, ff_hot, 125 C: 0.47 nA against 0.20 nA before, where bit 0 carries 55 nA (throw-away deck).
+- Not taken: W/L of 0.07 a unit (L=8, 4, 2, 1 at W=0.42, then 0.84 and 1.68) gave 22 to 32 mV, too close to 50 mV for a switch near threshold with its mismatch.
+- What is left of the step error against T/T27 is the same sign at every code (tt: +8.4 to +12.0% at -40 C, -8.6 to -15.1% at 125 C), largest on bit 0's steps when hot, with at most 4.9 mV across a switch there; we have not broken it down further.
