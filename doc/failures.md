@@ -85,6 +85,7 @@ The degenerated mirror gave the loop margin to spare (finding R15 of the review)
 - Attempt 2, the clamp as the review put it (X at VDD, sink off while clamped): 59 to 87 us, VREF up to 1.04 V: at release the sink takes GATE to 0 while X is still near VDD. With M6 switched off in series instead, a false state held (GATE 0.9 V, VREF 0.09 V).
 - Attempt 3, kept: the clamp watches IB and ties X to D1 through an lvt switch (W=2: the pfet_01v8 of W=1 was too weak when cold, escape 61.4 us), so M6 runs at the loads' current density against the sink and X is near its operating point at release; a GATE pull-down of 1.4 to 5 uA acts only while clamped; the tail is 8 units on IB itself; M6 3 units; the sink filter 200 kohm and 3.2 pF (with 1 Mohm psrr_100k fell to 34.1 dB at ss_cold, -40 C; with none the gain margin fell to 6 to 7 dB). Offset sigma 173 uV over 20 samples, offset change 4.3 to 10.8 uV, phase margin 60.3 deg at worst (ff_hot), psrr_100k 44.9 dB at worst, start-up 46.0 us at ss_cold and 125 C.
 - The clamp's pull-down uses two nfet_01v8 of L=8 um in series: one of L=20 um failed the start-up run's first time step in 3 of 3 tries.
+
 ## Model off by 0.16% with the weights from unit counts
 - Seen: the first model, with a1 = -Rout/Rd and a2 = Rout*(1/R0 + 1/Rd) from the unit counts and VBE1(Tr) solved at 27 C alone, was 0.159% off the transistors at -40 C and 0.114% at 125 C (model bench, tt).
 - Cause: VBE1 and VBE2 are each a few tenths of a millivolt off their equation at the ends, because Q1's and Q2's currents carry the resistors' TC and alpha, not a pure power of T; a1 and a2 of about -5 and +6 multiply those errors.
