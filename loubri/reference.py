@@ -119,13 +119,16 @@ def simulate(run, name, vdd, analysis, files):
 _CODE_NODES = re.compile(r"^(tp\d|trim\d|xdut\.xtrim\.)", re.I)
 _NODE_NAME = re.compile(r"^[a-z0-9_.]+$", re.I)
 _PRINTED = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+# the figures that save() defines with let; vref is also a node
+_LETS = set(VECTORS) - {"vref"}
 
 
 def parse_nodes(text):
     """Node voltages from ngspice's 'print all' at an operating point.
 
     Branch currents and device internals (names with '#') are left out, and so are the
-    nodes that the code sets, so that the result serves as .nodeset at any code.
+    nodes that the code sets and the figures defined with let, so that the result serves
+    as .nodeset at any code.
     """
     nodes = {}
     for line in text.splitlines():
@@ -138,7 +141,7 @@ def parse_nodes(text):
         value = ngspice.parse_value(token)
         if value is None or not np.isfinite(value):
             raise ngspice.SimulationError(f"node list: {name} = {token!r} is not a number")
-        if "#" in name or not _NODE_NAME.match(name) or _CODE_NODES.match(name):
+        if "#" in name or not _NODE_NAME.match(name) or _CODE_NODES.match(name) or name.lower() in _LETS:
             continue
         nodes[name.lower()] = value
     for needed in ("vref", "xdut.gate", "xdut.a", "xdut.b"):

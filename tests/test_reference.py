@@ -33,6 +33,8 @@ trim3 = 1.800000e+00
 xdut.xtrim.t0 = 0.000000e+00
 vdd#branch = -2.276909e-05
 m.xdut.xamp.xcn1.msky130_fd_pr__nfet_01v8#body = 1.106980e-13
+ptat = 1.101000e-01
+dba = -1.200000e-05
 """
 
 
