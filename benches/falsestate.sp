@@ -6,12 +6,13 @@ loubri escape from false states
 * BENCH TOP
 * the top of cells/loubri.sp with the start-up cell on its own supply pin, so that a run can leave it out,
 * and a bench offset at the op-amp's inverting input
-.subckt loubri_bench VDD VSS VST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VREF
+.subckt loubri_bench VDD VSS VST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF
 XCORE VDD VSS GATE A B EQB E1 VREF IB DK0 DK1 DK2 DK3 DK4 DK5 loubri_core
 Vos A AN {vos}
-XAMP VDD VSS B AN GATE IB loubri_opamp
-XTRIM VDD VSS E1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DK0 DK1 DK2 DK3 DK4 DK5 loubri_trim
-XSTART VST VSS B EQB GATE loubri_startup
+XAMP VDD VSS B AN GATE IB PD loubri_opamp
+XTRIM VDDT VSS E1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DK0 DK1 DK2 DK3 DK4 DK5 loubri_trim
+XSTART VST VSS B EQB GATE PD loubri_startup
+XPT VDDT PD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCOUT VREF VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 .ends loubri_bench
 
@@ -36,7 +37,7 @@ XCOUT VREF VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 Vdd VDD 0 pwl(0 0 {ramp} {vdd})
 Vst VST 0 pwl(0 0 {ramp} {vdd*(1 - nostart)})
 
-XDUT VDD 0 VST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VREF loubri_bench
+XDUT VDD 0 VST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF loubri_bench
 * follow-on buffer input
 CL VREF 0 0.5p
 

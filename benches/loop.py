@@ -41,7 +41,7 @@ wrdata current_{code}.txt v(gate) i(Vprobe)"""
 Vdd VDD 0 {run.vdd}
 
 * TOP
-XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VREF GDRIVE GATE loubri_loop
+XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF GDRIVE GATE loubri_loop
 * follow-on buffer input
 CL VREF 0 0.5p
 

@@ -6,7 +6,7 @@ loubri output noise
 * SUPPLY
 Vdd VDD 0 dc {vdd} ac 1
 
-XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VREF loubri
+XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF loubri
 * follow-on buffer input
 CL VREF 0 0.5p
 

@@ -47,7 +47,10 @@ Icm 0 INN 1.4u
 XQCM 0 0 INN sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * AMPLIFIER
-XAMP VDD 0 INP INN GATE IB loubri_opamp
+* PD low through 1 kohm
+XAMP VDD 0 INP INN GATE IB PD loubri_opamp
+Vpd pdp 0 0
+Rpd pdp PD 1k
 
 * REPLICA LOAD
 * the core's units: 48 mirror units a side, 10 resistor units under each group

@@ -20,6 +20,21 @@ SUPPLY_FROM = 1e-6
 
 FALSE_STATES = {1: "resistor", 2: "gatelow", 3: "zero"}
 
+# POWER-DOWN
+# the supply current with PD high is the mean over this stretch, ending just before PD falls
+PD_SPAN = 100e-6
+PD_GUARD = 1e-6
+# and is read only after PD has been high this long: the slow nodes have settled
+PD_SETTLE = 800e-6
+# PD took GATE within this of VDD while it was high
+GATE_BAND = 0.1
+# the core was off at the release: VREF under this share of its settled value
+OFF_SHARE = 0.1
+# the normal state before PD rises is checked over this stretch
+RUNNING_SPAN = 20e-6
+# the cases other than wake-up run at the nominal code
+PD_CODE = 31
+
 
 # MEASUREMENTS
 def settle(t, vref, t_start, settled_from):
@@ -83,6 +98,40 @@ def release_time(t, enable):
     return float(t[k] + fraction * (t[k + 1] - t[k]))
 
 
+def pulse_edges(t, level, threshold):
+    """Rising and falling instants of one high pulse through threshold, low at the start and the end."""
+    t, level = measure._pair("t", t, "level", level, 2)
+    threshold = measure._scalar("threshold", threshold)
+    if np.any(np.diff(t) <= 0):
+        raise measure.MeasurementError("t is not strictly increasing")
+    high = level > threshold
+    if high[0] or high[-1]:
+        raise measure.MeasurementError("pulse not low at the start and the end of the record")
+    edges = np.flatnonzero(high[:-1] != high[1:])
+    if edges.size != 2:
+        raise measure.MeasurementError(f"{edges.size} edges, expected one rise and one fall")
+    instants = []
+    for k in edges:
+        fraction = (threshold - level[k]) / (level[k + 1] - level[k])
+        instants.append(float(t[k] + fraction * (t[k + 1] - t[k])))
+    return instants[0], instants[1]
+
+
+def average(t, values, t_from, t_to):
+    """Mean of a record from t_from to t_to, trapezoidal, the ends interpolated."""
+    t, values = measure._pair("t", t, "values", values, 2)
+    if np.any(np.diff(t) <= 0):
+        raise measure.MeasurementError("t is not strictly increasing")
+    if not t[0] <= t_from < t_to <= t[-1]:
+        raise measure.MeasurementError(f"span [{t_from!r}, {t_to!r}] not inside record [{t[0]!r}, {t[-1]!r}]")
+    inside = (t > t_from) & (t < t_to)
+    if inside.sum() < 2:
+        raise measure.MeasurementError(f"fewer than two samples inside [{t_from!r}, {t_to!r}]")
+    x = np.concatenate([[t_from], t[inside], [t_to]])
+    y = np.concatenate([[np.interp(t_from, t, values)], values[inside], [np.interp(t_to, t, values)]])
+    return float(np.sum((y[1:] + y[:-1]) * np.diff(x)) / 2 / (t_to - t_from))
+
+
 def decode_code(levels, vdd, band=PIN_BAND):
     """Trim code from the six buffered trim lines, bit 0 first; each must sit at a rail."""
     levels = measure._vector("levels", levels, BITS)
@@ -118,13 +167,14 @@ def settled_from(t):
     return float(t[-1]) - SETTLED_SPAN
 
 
-def check_code(folder, code):
+def check_code(folder, code, name=None):
     """The code that the deck applied, from the last sample of its trim lines."""
+    name = name or f"pins_{code}"
     columns = [f"t{bit}" for bit in range(BITS)] + ["vdd"]
-    _, data = read(folder, f"pins_{code}", columns)
+    _, data = read(folder, name, columns)
     applied = decode_code([data[f"t{bit}"][-1] for bit in range(BITS)], data["vdd"][-1])
     if applied != code:
-        raise measure.MeasurementError(f"pins_{code}: code {applied} applied, {code} named")
+        raise measure.MeasurementError(f"{name}: code {applied} applied, {code} named")
 
 
 def state(t, data, instant):
@@ -190,6 +240,82 @@ def falsestate(folder, temp, cases):
     return figures
 
 
+def powerdown_case(folder, temp, name, code):
+    """One PD pulse: the instants of its edges, the settling from its fall, and checks that it acted.
+
+    Returns (rise, fall, settle time, VREF peak after the fall, the pd record).
+    """
+    check_code(folder, code, f"pins_{name}")
+    t, pin = read(folder, f"pd_{name}", ["pd", "gate", "vdd", "idd"])
+    vdd = float(pin["vdd"][-1])
+    rise, fall = pulse_edges(t, pin["pd"], vdd / 2)
+    held = (t >= rise) & (t <= fall)
+    if not held.any():
+        raise measure.MeasurementError(f"{name}: no sample while PD was high")
+    gap = float(np.min(pin["vdd"][held] - pin["gate"][held]))
+    if gap > GATE_BAND:
+        raise measure.MeasurementError(f"{name}: GATE stayed {gap!r} V under VDD while PD was high")
+
+    t_v, data = read(folder, f"vref_{name}", ["vref"])
+    start = settled_from(t_v)
+    if fall >= start:
+        raise measure.MeasurementError(f"{name}: PD falls at {fall!r}, within the settled stretch")
+    window = os.path.join(folder, f"window_{name}.txt")
+    reference.check_window_file(window, temp, start)
+    final = float(np.mean(data["vref"][t_v >= start]))
+    time = settle(t_v, data["vref"], fall, start)
+    if time == 0.0:
+        raise measure.MeasurementError(f"{name}: VREF never left 1% of {final!r}, PD did not reach the core")
+    return rise, fall, time, peak(t_v, data["vref"], fall), (t, pin, t_v, data["vref"], final)
+
+
+def running_before(folder, temp, name, rise):
+    """The normal-state window over the stretch before PD rises."""
+    t, data = read(folder, f"window_{name}", ["ptat", "dba", "idd"])
+    keep = (t >= rise - RUNNING_SPAN) & (t < rise)
+    if not keep.any():
+        raise measure.MeasurementError(f"{name}: no window point before PD rises at {rise!r}")
+    faults = measure.window_faults(temp, data["ptat"][keep], data["dba"][keep], data["idd"][keep], reference.IDD_NOMINAL)
+    if faults:
+        raise measure.MeasurementError(f"{name}: not running before PD rose: " + "; ".join(faults[:5]))
+
+
+def powerdown(folder, temp, codes):
+    """Supply current with PD high and wake-up at each code, a 1 us pulse, and PD held through the ramp."""
+    currents, wakes, peaks, figures = {}, {}, {}, {}
+    for code in codes:
+        name = f"wake{code}"
+        rise, fall, time, top, (t, pin, t_v, vref, final) = powerdown_case(folder, temp, name, code)
+        running_before(folder, temp, name, rise)
+        t_to = fall - PD_GUARD
+        t_from = t_to - PD_SPAN
+        if t_from < rise + PD_SETTLE:
+            raise measure.MeasurementError(f"{name}: PD high {fall - rise!r} s, the current needs {PD_SETTLE + PD_SPAN!r}")
+        if value_at(t_v, vref, fall) > OFF_SHARE * final:
+            raise measure.MeasurementError(f"{name}: VREF still {value_at(t_v, vref, fall)!r} V as PD falls")
+        currents[f"pd_current_code{code}_na"] = average(t, pin["idd"], t_from, t_to) * 1e9
+        wakes[f"wake_code{code}_us"] = time * 1e6
+        peaks[name] = top
+
+    rise, fall, time, top, _ = powerdown_case(folder, temp, "pulse", PD_CODE)
+    running_before(folder, temp, "pulse", rise)
+    figures["pulse_us"] = time * 1e6
+    peaks["pulse"] = top
+
+    rise, fall, time, top, (_, _, t_v, vref, final) = powerdown_case(folder, temp, "ramp", PD_CODE)
+    if value_at(t_v, vref, fall) > OFF_SHARE * final:
+        raise measure.MeasurementError(f"ramp: VREF already {value_at(t_v, vref, fall)!r} V as PD falls")
+    figures["ramp_wake_us"] = time * 1e6
+    peaks["ramp"] = top
+
+    figures.update(currents)
+    figures["pd_current_na"] = worst(currents)[1]
+    figures.update(wakes)
+    figures["wake_us"] = worst(wakes)[1]
+    figures["wake_vref_peak_v"] = worst(peaks)[1]
+    return figures
+
+
 # COMMAND LINE
 def main(argv=None):
     parser = argparse.ArgumentParser()
@@ -198,12 +324,16 @@ def main(argv=None):
     codes.add_argument("--codes", type=int, nargs="+", required=True)
     states = benches.add_parser("falsestate", help="records vref_N, window_N, held_N and nostart_N for each case N")
     states.add_argument("--cases", type=int, nargs="+", required=True, choices=sorted(FALSE_STATES))
+    sleep = benches.add_parser("powerdown", help="records vref_, window_, pd_ and pins_ of wakeC for each code C, pulse and ramp")
+    sleep.add_argument("--codes", type=int, nargs="+", required=True)
     args = parser.parse_args(argv)
 
     folder = os.environ["SIGNOFF_DIR"]
     temp = float(os.environ["SIGNOFF_TEMP"])
     if args.bench == "startup":
         figures = startup(folder, temp, args.codes)
+    elif args.bench == "powerdown":
+        figures = powerdown(folder, temp, args.codes)
     else:
         figures = falsestate(folder, temp, args.cases)
     for name, value in figures.items():

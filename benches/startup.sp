@@ -7,7 +7,7 @@ loubri start-up from a 10 us supply ramp
 * no initial conditions: every node starts at zero
 Vdd VDD 0 pwl(0 0 10u {vdd})
 
-XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VREF loubri
+XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF loubri
 * follow-on buffer input
 CL VREF 0 0.5p
 

@@ -18,3 +18,8 @@ Rtrim2 tp2 TRIM2 1k
 Rtrim3 tp3 TRIM3 1k
 Rtrim4 tp4 TRIM4 1k
 Rtrim5 tp5 TRIM5 1k
+
+* PD PIN
+* low through 1 kohm: the reference runs
+Vpd pdp 0 0
+Rpd pdp PD 1k

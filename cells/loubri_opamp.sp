@@ -1,4 +1,4 @@
-.subckt loubri_opamp VDD VSS INP INN OUT IB
+.subckt loubri_opamp VDD VSS INP INN OUT IB PD
 
 * BIAS
 * diode, two units: every bias current is a count of these
@@ -80,16 +80,31 @@ XCP1 Y VSS YP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 
 XCP2 YP1 VSS YP2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCP3 YP2 VSS YP3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCP4 YP3 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* inverter
-XCN3 Z Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCP5 Z Y VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* inverter, L=1u: a short one leaks 0.24 nA at tt, 27 C, in power-down
+XCN3 Z Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCP5 Z Y VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * GATE pull-down while clamped: with no bias GATE falls until MBIAS conducts and the clamp lets go
 * three L=8u in series: MBIAS peak under 2x at ff, high R, -40 C; one L=20u fails the start-up run's first step
 XGP1 OUT Y NGP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGP2 NGP Y NGP2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGP3 NGP2 Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGP3 NGP2 Y NGP3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* opened by PD: with IB at VSS the clamp turns on and would fight the GATE pull-up
+* L=2u: off leakage when hot; on, a small part of the three L=8u
+XGP4 NGP3 PDB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * switch X to D1, lvt W=2u: holds X to D1 when cold, with the pair pulling X down
 XCS X Z D1 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* POWER-DOWN
+* input inverter, PDB high while running
+* L=1u: off leakage, as the clamp's inverter
+XPN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* GATE to VDD: every mirror, bias and DAC unit off
+* W=1u L=0.5u: beats the second-stage sink until NB falls
+XPG OUT PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* IB to VSS: tail, sink and clamp detector off
+* L=1u: off leakage from IB when hot
+XPB IB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * WIRES
 CW1 X VSS 5f

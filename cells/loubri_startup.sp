@@ -1,10 +1,12 @@
-.subckt loubri_startup VDD VSS SENP SENN GATE
+.subckt loubri_startup VDD VSS SENP SENN GATE PD
 
 * BIAS
 * runs with no core current
+* string cut at its top by PD, W=1u: a few kohm against 2.4 Mohm
+XSW RB0 PD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * about 2.4 Mohm: 0.35 to 0.62 uA over the corners, half a grounded-gate pfet's spread,
 * so that the pull-down still beats the op-amp at ss and 125 C
-XRB1 VDD RB1 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XRB1 RB0 RB1 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XRB4 RB3 RB4 VSS sky130_fd_pr__res_high_po w=0.35 l=200
@@ -17,6 +19,8 @@ XRB10 RB9 RB10 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XRB11 RB10 RB11 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XRB12 RB11 NBS VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XMN NBS NBS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NBS to VSS in power-down: pull-down and B sink off, not left to the diode's tail
+XNP NBS PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK PBS NBS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP PBS PBS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -56,8 +56,8 @@ def loop_top(text=None):
     if len(heads) != 1 or len(ends) != 1 or len(amps) != 1:
         raise SystemExit("top cell: expected one .subckt loubri, one .ends loubri and one XAMP line")
     amp = lines[amps[0]].split()
-    # XAMP VDD VSS INP INN OUT IB loubri_opamp
-    if len(amp) != 8 or amp[-1].lower() != "loubri_opamp" or amp[5].upper() != "GATE":
+    # XAMP VDD VSS INP INN OUT IB PD loubri_opamp
+    if len(amp) != 9 or amp[-1].lower() != "loubri_opamp" or amp[5].upper() != "GATE":
         raise SystemExit(f"top cell: XAMP line not as expected: {lines[amps[0]].strip()!r}")
     amp[5] = "GDRIVE"
     lines[amps[0]] = " ".join(amp)
@@ -70,7 +70,7 @@ def loop_top(text=None):
 
 # DECKS
 def deck(run, vdd, analysis):
-    """A deck around the header and netlist, with static TRIM pins through 1 kohm."""
+    """A deck around the header and netlist, with static TRIM pins and PD low through 1 kohm."""
     code = int(analysis["code"])
     bits = "".join(
         f"Vtrim{bit} tp{bit} 0 {vdd * ((code >> bit) & 1)}\nRtrim{bit} tp{bit} TRIM{bit} 1k\n" for bit in range(6)
@@ -81,8 +81,9 @@ def deck(run, vdd, analysis):
 {analysis.get('top') or top_cell()}
 * SUPPLY AND PINS
 Vdd VDD 0 {vdd}
-{bits}
-XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VREF loubri
+{bits}Vpd pdp 0 0
+Rpd pdp PD 1k
+XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF loubri
 * follow-on buffer input
 CL VREF 0 0.5p
 {analysis.get('netlist', '')}

@@ -338,3 +338,163 @@ def test_falsestate_garbled_hold_fails(run_env):
 def test_falsestate_unknown_case_fails(run_env):
     with pytest.raises(SystemExit):
         settle.main(["falsestate", "--cases", "4"])
+
+
+# PULSE EDGES
+def pulse(t, rise, fall, high=1.8, edge=0.1e-6):
+    up = np.clip((t - rise + edge / 2) / edge, 0.0, 1.0)
+    down = np.clip((t - fall + edge / 2) / edge, 0.0, 1.0)
+    return high * (up - down)
+
+
+def test_pulse_edges_known_answer():
+    t = np.arange(0.0, 300e-6, 0.05e-6)
+    rise, fall = settle.pulse_edges(t, pulse(t, 100.05e-6, 101.05e-6), 0.9)
+    assert rise == pytest.approx(100.05e-6, abs=1e-10)
+    assert fall == pytest.approx(101.05e-6, abs=1e-10)
+
+
+@pytest.mark.parametrize(
+    "level",
+    [
+        # high at the start, two pulses, never high, high at the end
+        lambda t: 1.8 - pulse(t, 100e-6, 101e-6),
+        lambda t: pulse(t, 100e-6, 101e-6) + pulse(t, 150e-6, 151e-6),
+        lambda t: np.zeros(t.size),
+        lambda t: pulse(t, 100e-6, 400e-6),
+    ],
+)
+def test_pulse_edges_not_one_pulse_fails(level):
+    t = np.arange(0.0, 300e-6, 0.05e-6)
+    with pytest.raises(MeasurementError):
+        settle.pulse_edges(t, level(t), 0.9)
+
+
+# AVERAGE
+def test_average_ramp_uneven_samples():
+    t = np.array([0.0, 1.0, 1.5, 4.0, 10.0])
+    # 3 + t: mean over [0.5, 4] is 3 + 2.25
+    assert settle.average(t, 3.0 + t, 0.5, 4.0) == pytest.approx(5.25, rel=1e-12)
+
+
+def test_average_alternating_ringing_cancels():
+    t = np.arange(0.0, 200e-6, 0.2e-6)
+    ringing = 0.5e-9 + 40e-9 * (-1.0) ** np.arange(t.size)
+    assert settle.average(t, ringing, 50e-6, 150e-6) == pytest.approx(0.5e-9, abs=0.05e-9)
+
+
+@pytest.mark.parametrize("span", [(-1.0, 2.0), (2.0, 11.0), (3.0, 2.0), (1.1, 1.2)])
+def test_average_bad_span_fails(span):
+    t = np.array([0.0, 1.0, 1.5, 4.0, 10.0])
+    with pytest.raises(MeasurementError):
+        settle.average(t, t, *span)
+
+
+# POWER-DOWN
+PD_STEP = 0.1e-6
+
+
+def powerdown_records(folder, name, code, rise, fall, t_end, delay, current=0.5e-9, running=True, gate_high=True):
+    """One PD case: VREF falls with TAU while PD is high and rises with TAU from fall + delay."""
+    t = np.arange(PD_STEP, t_end, PD_STEP)
+    n = t.size
+    vdd = 1.8 * np.clip(t / 10e-6, 0.0, 1.0)
+    if running:
+        pin = pulse(t, rise, fall)
+        off = np.where(t < rise, 0.75, 0.75 * np.exp(-(t - rise) / TAU))
+    else:
+        pin = np.where(t < fall - 0.05e-6, vdd, np.clip(1.8 * (fall + 0.05e-6 - t) / 0.1e-6, 0.0, 1.8))
+        off = np.zeros(n)
+    start = fall + delay
+    v_start = float(np.interp(start, t, off))
+    vref = np.where(t < start, off, 0.75 + (v_start - 0.75) * np.exp(-(t - start) / TAU))
+    held = (t > rise) & (t < fall)
+    gate = np.where(held & gate_high, vdd, 0.7)
+    idd = np.where(held, current + 1e-6 * np.exp(-(t - rise) / 50e-6), 25e-6)
+    wrdata(folder / f"vref_{name}.txt", t, vref)
+    normal_window(folder, f"window_{name}", t)
+    wrdata(folder / f"pd_{name}.txt", t, pin, gate, vdd, idd)
+    wrdata(folder / f"pins_{name}.txt", t, *[np.full(n, level) for level in lines(code)], np.full(n, 1.8))
+    # time to the 1% band from PD's fall
+    return delay + TAU * math.log((0.75 - v_start) / 0.0075)
+
+
+def powerdown_set(folder, wake0=20e-6, wake63=30e-6, current0=0.3e-9, current63=0.6e-9):
+    expected = {}
+    for code, delay, current in ((0, wake0, current0), (63, wake63, current63)):
+        expected[code] = powerdown_records(folder, f"wake{code}", code, 100.05e-6, 1100.05e-6, 1250e-6, delay, current)
+    expected["pulse"] = powerdown_records(folder, "pulse", 31, 100.05e-6, 101.05e-6, 251e-6, 12e-6)
+    expected["ramp"] = powerdown_records(folder, "ramp", 31, 5e-6, 20.05e-6, 170e-6, 15e-6, running=False)
+    return expected
+
+
+@pytest.mark.parametrize("order", [("0", "63"), ("63", "0")])
+def test_powerdown_known_answers(run_env, capsys, order):
+    expected = powerdown_set(run_env)
+    settle.main(["powerdown", "--codes", *order])
+    found = figures(capsys.readouterr().out)
+    assert found["pd_current_code0_na"] == pytest.approx(0.3, rel=1e-3)
+    assert found["pd_current_na"] == pytest.approx(0.6, rel=1e-3)
+    assert found["wake_code0_us"] == pytest.approx(expected[0] * 1e6, rel=1e-3)
+    assert found["wake_us"] == pytest.approx(expected[63] * 1e6, rel=1e-3)
+    assert found["pulse_us"] == pytest.approx(expected["pulse"] * 1e6, rel=1e-3)
+    assert found["ramp_wake_us"] == pytest.approx(expected["ramp"] * 1e6, rel=1e-3)
+    # the worst of the two codes, and a pulse that left VREF well above zero
+    assert expected[63] > expected[0] and expected["pulse"] < 12e-6 + TAU * math.log(100)
+    assert found["wake_vref_peak_v"] == pytest.approx(0.75, rel=1e-3)
+
+
+def test_powerdown_pulse_that_never_reached_the_core_fails(run_env):
+    powerdown_set(run_env)
+    t, data = settle.read(run_env, "vref_pulse", ["vref"])
+    wrdata(run_env / "vref_pulse.txt", t, np.full(t.size, 0.75))
+    with pytest.raises(MeasurementError):
+        settle.main(["powerdown", "--codes", "0"])
+
+
+def test_powerdown_gate_left_low_fails(run_env):
+    powerdown_set(run_env)
+    powerdown_records(run_env, "wake0", 0, 100.05e-6, 1100.05e-6, 1250e-6, 20e-6, gate_high=False)
+    with pytest.raises(MeasurementError):
+        settle.main(["powerdown", "--codes", "0"])
+
+
+def test_powerdown_short_hold_fails(run_env):
+    # the current must come from a settled hold
+    powerdown_set(run_env)
+    powerdown_records(run_env, "wake0", 0, 100.05e-6, 300.05e-6, 450e-6, 20e-6)
+    with pytest.raises(MeasurementError):
+        settle.main(["powerdown", "--codes", "0"])
+
+
+def test_powerdown_not_running_before_pd_fails(run_env):
+    powerdown_set(run_env)
+    t, _ = settle.read(run_env, "window_pulse", ["ptat", "dba", "idd"])
+    # GATE-low PTAT voltage before PD rises, normal after
+    ptat = np.where(t < 100e-6, 0.18, ptat_expected(27.0))
+    wrdata(run_env / "window_pulse.txt", t, ptat, np.full(t.size, 1e-4), np.full(t.size, 20e-6))
+    with pytest.raises(MeasurementError):
+        settle.main(["powerdown", "--codes", "0"])
+
+
+def test_powerdown_ramp_core_on_before_release_fails(run_env):
+    powerdown_set(run_env)
+    t, _ = settle.read(run_env, "vref_ramp", ["vref"])
+    # 0.3 V as PD falls at 20 us: PD did not hold the core off
+    wrdata(run_env / "vref_ramp.txt", t, np.where(t < 20.05e-6, 0.3, 0.75 - 0.45 * np.exp(-(t - 20.05e-6) / TAU)))
+    with pytest.raises(MeasurementError):
+        settle.main(["powerdown", "--codes", "0"])
+
+
+def test_powerdown_missing_record_fails(run_env):
+    powerdown_set(run_env)
+    (run_env / "pd_ramp.txt").unlink()
+    with pytest.raises(SimulationError):
+        settle.main(["powerdown", "--codes", "0"])
+
+
+def test_powerdown_garbled_record_fails(run_env):
+    powerdown_set(run_env)
+    (run_env / "pd_wake63.txt").write_text("0 0 0 0.7 0 1.8 0 1e-9\n1e-6 x 1e-6 0.7 1e-6 1.8 1e-6 1e-9\n")
+    with pytest.raises(SimulationError):
+        settle.main(["powerdown", "--codes", "63"])
