@@ -10,7 +10,7 @@ XTRIM VDDT VSS E1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DK0 DK1 DK2 DK3 DK4 DK5 lo
 XSTART VDD VSS B EQB GATE PD loubri_startup
 
 * TRIM SUPPLY
-* cut by PD: the trim cell's twelve short inverters leak about 1.5 nA at tt, 27 C
+* cut by PD: the trim cell's short inverters leak 1.45 nA at tt, 27 C, code 31
 * L=0.5u: off leakage; carries no DC current while running
 XPT VDDT PD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

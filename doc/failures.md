@@ -114,3 +114,12 @@ Figures from the startup bench (codes 0, 31 and 63, worst of the three) on the e
 - Seen: MBIAS's peak current in start-up reaches 2.03 times its settled value at ff_high_rc (ff, 1.98 V, high R and C) and -40 C, against our budget of 2 (`make crossings`); 1.87 at worst at the locked corners.
 - Attempt 1: 14 pull-down units in place of 16 (in a copy): 2.057 there, worse, while ss_cold and 125 C stayed at 45.1 us. The overshoot is the loop's own, not the pull-down's.
 - Attempt 2, kept: the op-amp's GATE pull-down while clamped of three L=8 um units in series in place of two: 1.875 there (`signoff sim crossings/crossings.toml startup --corner ff_high_rc`), every start-up and false-state row met at the locked corners and the crossings, the worst start-up 47.0 us at ss_cold and 125 C (from 45.2).
+
+## Power-down
+Figures from the powerdown bench, `signoff sim signoff/loubri.toml powerdown --corner C --samples 0` (extracted core, schematic op-amp, trim and start-up cells), and from operating points with PD high in a scratch deck run the same way.
+- First circuit (GATE pull-up, IB pull-down, a series NMOS in the clamp's GATE pull-down, the start-up string cut at its top): 2.57 nA with PD high at tt, 27 C (operating point), against a budget of 1 nA. Cause: a minimum-length inverter whose output is low leaks 0.24 nA through its off PMOS at tt, 27 C; the trim cell's twelve gave 1.45 nA at code 31, the op-amp's clamp inverter and PD's own 0.24 nA each. Fix: the op-amp's two inverters at L=1 um, and the trim cell's supply through a PMOS that PD opens (XPT in the top; the trim cell itself is unchanged). 0.59 nA at the operating point, 0.775 nA as the bench reads it.
+- Of that 0.59 nA, 0.51 nA is ngspice's gmin of 1e-12 S across every reverse-biased junction (the core's mirror units' drains sit near 0 V): the same point with gmin at 1e-15 S gives 0.085 nA. The bench keeps the default gmin, so its figure errs high.
+- The bench's figure still falls at 1 ms of PD high: 0.78 nA at 0.9 to 1.1 ms, 0.68 nA at 1.9 to 2.1 ms, against 0.59 nA at the operating point (tt, 27 C, code 31). Nodes without a DC path (X and D1 through the loads' leakage, the trim cell's cut supply) settle over milliseconds; we read 1.0 to 1.1 ms to keep the bench near 100 s a run. Sample by sample the transient supply current rings by about 40 nA; the mean over 100 us moved by under 0.01 nA between a 0.2 us and a 5 us step limit and with reltol 1e-5.
+- With PD high at ff_hot and 125 C the supply current is 120.7 nA (bench), 115.8 nA of it in the core's lvt mirror, bias and DAC units at VGS = 0 (from the drops across their source strings: 26.2 nA each for MA, MB and MO, 5.5 for MBIAS, 31.7 for the DAC). GATE is at VDD; only a change to the core (cut source strings, or standard-threshold units) would lower it.
+- Wake-up overshoot: with PD held through the supply ramp and released at 20 us, VREF peaks at 0.829 V at ff_hot and -40 C (GATE falls from VDD to 0.35 V in 1 us while the op-amp has no bias yet); after a 1 ms hold from running it stays under its settled value. Not mended; the pd_peak row prints it against the start-up's 0.83 V.
+- ngspice: `reset` reloads the circuit and drops an earlier `alter @vpd[pwl]`, so the deck alters PD's waveform after each reset.
