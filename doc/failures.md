@@ -129,3 +129,12 @@ The start-up row was met at 47.0 us (ss_cold, 125 C) against a design figure of 
 - Fix: W/L of 0.14 a unit at every bit, the dump switches the same: bits 0 and 1 by length (W=0.42, L=4 and 2), bits 2 to 5 by width at L=1 (0.42, 0.84, 1.68, 3.36). 11.3 to 14.8 mV across the switches at code 63, ss_cold, -40 C (throw-away deck; the bench prints 14.8 mV). Off leakage of the six E1 switches at code 0, ff_hot, 125 C: 0.47 nA against 0.20 nA before, where bit 0 carries 55 nA (throw-away deck).
 - Not taken: W/L of 0.07 a unit (L=8, 4, 2, 1 at W=0.42, then 0.84 and 1.68) gave 22 to 32 mV, too close to 50 mV for a switch near threshold with its mismatch.
 - What is left of the step error against T/T27 is the same sign at every code (tt: +8.4 to +12.0% at -40 C, -8.6 to -15.1% at 125 C), largest on bit 0's steps when hot, with at most 4.9 mV across a switch there; we have not broken it down further.
+
+## Power-down
+Figures from the powerdown bench, `signoff sim signoff/loubri.toml powerdown --corner C --samples 0` (extracted core, schematic op-amp, trim and start-up cells), and from operating points with PD high in a scratch deck run the same way.
+- First circuit (GATE pull-up, IB pull-down, a series NMOS in the clamp's GATE pull-down, the start-up string cut at its top): 2.57 nA with PD high at tt, 27 C (operating point), against a budget of 1 nA. Cause: a minimum-length inverter whose output is low leaks 0.24 nA through its off PMOS at tt, 27 C; the trim cell's twelve gave 1.45 nA at code 31, the op-amp's clamp inverter and PD's own 0.24 nA each. Fix: the op-amp's two inverters at L=1 um, and the trim cell's supply through a PMOS that PD opens (XPT, first in the top, now inside the trim cell with PD as its last port). 0.59 nA at the operating point, 0.775 nA as the bench reads it.
+- Of that 0.59 nA, 0.51 nA is ngspice's gmin of 1e-12 S across every reverse-biased junction (the core's mirror units' drains sit near 0 V): the same point with gmin at 1e-15 S gives 0.085 nA. The bench keeps the default gmin, so its figure errs high.
+- The bench's figure still falls at 1 ms of PD high: 0.78 nA at 0.9 to 1.1 ms, 0.68 nA at 1.9 to 2.1 ms, against 0.59 nA at the operating point (tt, 27 C, code 31). Nodes without a DC path (X and D1 through the loads' leakage, the trim cell's cut supply) settle over milliseconds; we read 1.0 to 1.1 ms to keep the bench near 100 s a run. Sample by sample the transient supply current rings by about 40 nA; the mean over 100 us moved by under 0.01 nA between a 0.2 us and a 5 us step limit and with reltol 1e-5.
+- With PD high at ff_hot and 125 C the supply current is 120.7 nA (bench), 115.8 nA of it in the core's lvt mirror, bias and DAC units at VGS = 0 (from the drops across their source strings: 26.2 nA each for MA, MB and MO, 5.5 for MBIAS, 31.7 for the DAC). GATE is at VDD; only a change to the core (cut source strings, or standard-threshold units) would lower it.
+- Wake-up overshoot: with PD held through the supply ramp and released at 20 us, VREF peaks at 0.829 V at ff_hot and -40 C (GATE falls from VDD to 0.35 V in 1 us while the op-amp has no bias yet); after a 1 ms hold from running it stays under its settled value. Not mended; the pd_peak row prints it against the start-up's 0.83 V.
+- ngspice: `reset` reloads the circuit and drops an earlier `alter @vpd[pwl]`, so the deck alters PD's waveform after each reset.
