@@ -30,7 +30,8 @@ PD_SETTLE = 800e-6
 GATE_BAND = 0.1
 # the core was off at the release: VREF under this share of its settled value
 OFF_SHARE = 0.1
-# the normal state before PD rises is checked over this stretch
+# the normal state before PD rises is checked over this stretch, ending PD_GUARD before
+# PD's half point: the edge itself charges GATE and the inverters from VDD
 RUNNING_SPAN = 20e-6
 # the cases other than wake-up run at the nominal code
 PD_CODE = 31
@@ -272,7 +273,7 @@ def powerdown_case(folder, temp, name, code):
 def running_before(folder, temp, name, rise):
     """The normal-state window over the stretch before PD rises."""
     t, data = read(folder, f"window_{name}", ["ptat", "dba", "idd"])
-    keep = (t >= rise - RUNNING_SPAN) & (t < rise)
+    keep = (t >= rise - RUNNING_SPAN) & (t < rise - PD_GUARD)
     if not keep.any():
         raise measure.MeasurementError(f"{name}: no window point before PD rises at {rise!r}")
     faults = measure.window_faults(temp, data["ptat"][keep], data["dba"][keep], data["idd"][keep], reference.IDD_NOMINAL)
