@@ -138,3 +138,9 @@ Figures from the powerdown bench, `signoff sim signoff/loubri.toml powerdown --c
 - With PD high at ff_hot and 125 C the supply current is 120.7 nA (bench), 115.8 nA of it in the core's lvt mirror, bias and DAC units at VGS = 0 (from the drops across their source strings: 26.2 nA each for MA, MB and MO, 5.5 for MBIAS, 31.7 for the DAC). GATE is at VDD; only a change to the core (cut source strings, or standard-threshold units) would lower it.
 - Wake-up overshoot: with PD held through the supply ramp and released at 20 us, VREF peaks at 0.829 V at ff_hot and -40 C (GATE falls from VDD to 0.35 V in 1 us while the op-amp has no bias yet); after a 1 ms hold from running it stays under its settled value. Not mended; the pd_peak row prints it against the start-up's 0.83 V.
 - ngspice: `reset` reloads the circuit and drops an earlier `alter @vpd[pwl]`, so the deck alters PD's waveform after each reset.
+
+## VREF overshoot after a release of PD held through the ramp
+- Seen: in the powerdown bench's ramp case (PD held high through the 10 us ramp, released at 20 us) VREF peaks at 0.896 V at ff_hot and -40 C, against the start-up's 0.83 V budget; the wake-ups after 1 ms of PD and the 1 us pulse stay under 0.82 V (sign-off run of the tree with the power-down, `signoff run signoff/loubri.toml`, outside CI).
+- Cause, from a copy of that deck with the op-amp's nodes saved: X and D1 sit near VDD at the release, 10 us after the ramp, so the clamp ties X high while the start-up cell's pull-down and the clamp's own pull-down take GATE from VDD to 0.47 V in 1 us (0.85 V settled). The op-amp has no bias for about 3 us, until MBIAS's current lets the clamp go, and the core's current overshoots meanwhile.
+- Attempt 1: a MIM capacitor on the start-up cell's bias node NBS, so that its pull-down comes up over a few microseconds as on a supply ramp. 1, 2 and 4 pF gave 0.894, 0.882 and 0.879 V (same copy). Not kept: the pull-down's strength is not what sets the peak.
+- The row pd_peak stays open in the pending list.
