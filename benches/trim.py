@@ -11,8 +11,13 @@ TRIM_VDD = 1.8
 
 def main():
     run = reference.Run()
-    figures, start, codes, sweep = reference.trim_and_drift(run, TRIM_VDD)
     target = reference.TARGET_V
+    sweep_code, start, nodes, codes, sweep = reference.trim(run, TRIM_VDD)
+    # the trim procedure's code: the model's, from the one 27 C measurement at the nominal code
+    model_code, _ = fit.pick_code(start["vref"], target, fit.pick_params(start["vref"]))
+    figures = reference.model_code_figures(codes, sweep["vref"], sweep_code, model_code, target)
+    # drift at the code the procedure sets; one temperature sweep a sample
+    figures.update(reference.drift_at_code(run, TRIM_VDD, model_code, figures["model_code_vref_v"], nodes))
     # a step the wrong way is a figure, not a crash: the trim_monotonic row judges it
     steps = measure.trim_steps(codes, sweep["vref"], target)
     figures.update(
@@ -24,10 +29,6 @@ def main():
             "wrong_steps": steps["wrong_steps"],
         }
     )
-    # the model's code from the one 27 C measurement at the nominal code
-    model_code, _ = fit.pick_code(start["vref"], target, fit.pick_params(start["vref"]))
-    figures["model_code_miss"] = abs(model_code - figures["code"])
-    figures["model_code_error_pct"] = (sweep["vref"][model_code] - target) / target * 100
     reference.report(figures)
 
 

@@ -255,6 +255,42 @@ def trim_and_drift(run, vdd, step=T_STEP):
     return figures, start, codes, sweep
 
 
+def model_code_figures(codes, vrefs, sweep_code, model_code, target=TARGET_V):
+    """Figures of the trim procedure's code against the code sweep's, from the 27 C sweep."""
+    codes = np.asarray(codes)
+    vrefs = np.asarray(vrefs, dtype=float)
+    if codes.ndim != 1 or vrefs.shape != codes.shape or codes.size == 0:
+        raise measure.MeasurementError("model code: codes and VREF of one sweep needed")
+    if not np.all(np.isfinite(vrefs)):
+        raise measure.MeasurementError("model code: VREF not finite in the sweep")
+    if not np.array_equal(codes, np.arange(codes.size)):
+        raise measure.MeasurementError("model code: the sweep is not codes 0 upwards")
+    picked = {}
+    for name, code in (("sweep", sweep_code), ("model", model_code)):
+        if isinstance(code, bool) or int(code) != code or not 0 <= int(code) < codes.size:
+            raise measure.MeasurementError(f"model code: {name} code {code!r} not in the sweep")
+        picked[name] = int(code)
+    v_model = float(vrefs[picked["model"]])
+    return {
+        "code": picked["sweep"],
+        "vref_error_pct": (float(vrefs[picked["sweep"]]) - target) / target * 100,
+        "model_code": picked["model"],
+        "model_code_miss": abs(picked["model"] - picked["sweep"]),
+        "model_code_error_pct": (v_model - target) / target * 100,
+        "model_code_vref_v": v_model,
+    }
+
+
+def drift_at_code(run, vdd, code, v_code, nodes, step=T_STEP):
+    """The temperature sweep at one code; box drift referenced to that code's 27 C VREF."""
+    temps, data = temperature_sweep(run, vdd, code, nodes, step)
+    ratio = mirror_ratio(data)
+    return {
+        "drift_ppm_per_c": measure.box_drift_ppm_per_c(temps, data["vref"], v_code, T_LO, T_HI),
+        "mirror_ratio_change_pct": (ratio.max() - ratio.min()) / ratio.mean() * 100,
+    }
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -3,7 +3,8 @@ import numpy as np
 import pytest
 
 from loubri.ngspice import SimulationError
-from loubri.reference import UNITS_R0, UNITS_RD, UNITS_ROUT, UNITS_RP, mirror_ratio, parse_nodes
+from loubri.measure import MeasurementError
+from loubri.reference import UNITS_R0, UNITS_RD, UNITS_ROUT, UNITS_RP, mirror_ratio, model_code_figures, parse_nodes
 
 
 # MIRROR RATIO
@@ -53,3 +54,45 @@ def test_nodes_known_answer():
 def test_nodes_garbled_fail(text):
     with pytest.raises(SimulationError):
         parse_nodes(text)
+
+
+# MODEL CODE
+# a falling sweep, 0.75 V between codes 29 and 30
+SWEEP_CODES = np.arange(64)
+SWEEP_VREF = 0.78 - 0.001 * SWEEP_CODES
+
+
+def test_model_code_known_answer():
+    figures = model_code_figures(SWEEP_CODES, SWEEP_VREF, 30, 28)
+    assert figures["code"] == 30
+    assert figures["model_code"] == 28
+    assert figures["model_code_vref_v"] == pytest.approx(0.752)
+    assert figures["model_code_error_pct"] == pytest.approx(0.2 / 0.75)
+    assert figures["vref_error_pct"] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("sweep_code, model_code", [(30, 31), (31, 30)])
+def test_model_code_miss_both_orders(sweep_code, model_code):
+    figures = model_code_figures(SWEEP_CODES, SWEEP_VREF, sweep_code, model_code)
+    assert figures["model_code_miss"] == 1
+    # the drift reference is the model's code, not the sweep's
+    assert figures["model_code_vref_v"] == pytest.approx(SWEEP_VREF[model_code])
+    assert figures["vref_error_pct"] == pytest.approx((SWEEP_VREF[sweep_code] - 0.75) / 0.75 * 100)
+
+
+@pytest.mark.parametrize(
+    "codes, vrefs, sweep_code, model_code",
+    [
+        (SWEEP_CODES, SWEEP_VREF, 30, 64),
+        (SWEEP_CODES, SWEEP_VREF, 30, -1),
+        (SWEEP_CODES, SWEEP_VREF, 30, 29.5),
+        (SWEEP_CODES, SWEEP_VREF, True, 30),
+        (SWEEP_CODES, np.where(SWEEP_CODES == 5, np.nan, SWEEP_VREF), 30, 30),
+        (SWEEP_CODES[1:], SWEEP_VREF[1:], 30, 30),
+        (SWEEP_CODES, SWEEP_VREF[:-1], 30, 30),
+        ([], [], 0, 0),
+    ],
+)
+def test_model_code_garbled_fail(codes, vrefs, sweep_code, model_code):
+    with pytest.raises(MeasurementError):
+        model_code_figures(codes, vrefs, sweep_code, model_code)
