@@ -25,8 +25,8 @@ STRINGS = {
     "RSO": ("XRSO1", "VDD", 10.0),
     "RDA": ("XRDA1", "A", 4.0),
     "RDB": ("XRDB1", "B", 4.0),
-    # six units in series, then four in parallel: variance 6 + 4/64 units, 6.25 units
-    "RP": ("XRP1", "B", 6.25**2 / (6 + 4 / 64)),
+    # six units in series, then four in parallel: variance 6 + 4/256 units, 6.25 units
+    "RP": ("XRP1", "B", 6.25**2 / (6 + 4 / 256)),
 }
 UNIT_OHM = 10.1e3
 STRING_UNITS = {"R0A": 30, "R0B": 30, "RO": 21, "RSA": 10, "RSB": 10, "RSO": 10, "RDA": 4, "RDB": 4, "RP": 6.25}

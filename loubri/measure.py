@@ -326,3 +326,77 @@ def thermal_noise_ratio(density_v, resistance_ohm, temp_c):
     if density < 0 or resistance <= 0 or temp_c <= -273.15:
         raise MeasurementError(f"noise ratio: density {density:g}, resistance {resistance:g}, temperature {temp_c:g}")
     return density / np.sqrt(4 * K_BOLTZMANN * (temp_c + 273.15) * resistance)
+
+
+# DRIFT AFTER TRIM, SOURCE BY SOURCE
+def continuous_trim(temps_c, v_a, v_b, target, t_trim=27.0):
+    """VREF(T) trimmed to target at t_trim between two neighbouring codes' sweeps.
+
+    The code's effect is taken as linear between code a and code b (one step), and beyond
+    them by a few steps, so a trim lands on target exactly: (fraction of a step from a, VREF(T)).
+    """
+    temps, v_a = _pair("temps_c", temps_c, "v_a", v_a, 3)
+    _, v_b = _pair("temps_c", temps_c, "v_b", v_b, 3)
+    target = _scalar("target", target)
+    t_trim = _scalar("t_trim", t_trim)
+    at = np.flatnonzero(np.abs(temps - t_trim) <= 1e-6)
+    if at.size != 1:
+        raise MeasurementError(f"continuous trim: {t_trim} C not once in {temps.tolist()}")
+    step = v_b[at[0]] - v_a[at[0]]
+    if step == 0:
+        raise MeasurementError("continuous trim: the two codes give the same VREF")
+    fraction = (target - v_a[at[0]]) / step
+    return float(fraction), v_a + fraction * (v_b - v_a)
+
+
+def end_slope_ppm_per_c(temps_c, dv, v_ref, t_lo=-40.0, t_hi=125.0):
+    """Signed slope of a difference curve from t_lo to t_hi, in ppm/C of v_ref."""
+    temps, dv = _pair("temps_c", temps_c, "dv", dv, 2)
+    v_ref = _scalar("v_ref", v_ref)
+    if v_ref <= 0:
+        raise MeasurementError(f"v_ref must be positive, got {v_ref}")
+    ends = []
+    for end in (t_lo, t_hi):
+        at = np.flatnonzero(np.abs(temps - end) <= 1e-6)
+        if at.size != 1:
+            raise MeasurementError(f"end slope: {end} C not once in {temps.tolist()}")
+        ends.append(dv[at[0]])
+    return float((ends[1] - ends[0]) / (v_ref * (t_hi - t_lo)) * 1e6)
+
+
+def drift_population(temps_c, base, deltas, step=None, fraction=0.0, shifts=None, draws=20000, seed=1,
+                     t_trim=27.0, t_lo=-40.0, t_hi=125.0):
+    """Box drift of a population built by superposition of one-sigma curves.
+
+    base: VREF(T) of the nominal die after its trim; deltas[source]: VREF(T) after trim with
+    that source moved by one sigma, less base. Each draw moves every source by a normal
+    number of sigmas. With step (one code's VREF(T)), fraction (the nominal die's trim in
+    steps from code a) and shifts[source] (each source's trim in steps, less the nominal
+    die's), each draw sits at its nearest whole code, as a code sweep trims.
+    Returns the drifts of all draws (ppm/C).
+    """
+    temps, base = _pair("temps_c", temps_c, "base", base, 3)
+    if not deltas:
+        raise MeasurementError("drift population: no source")
+    names = sorted(deltas)
+    curves = np.array([_pair("temps_c", temps, f"delta of {name}", deltas[name], 3)[1] for name in names])
+    draws = int(draws)
+    if draws < 2:
+        raise MeasurementError("drift population: two draws or more")
+    at = np.flatnonzero(np.abs(temps - t_trim) <= 1e-6)
+    if at.size != 1:
+        raise MeasurementError(f"drift population: {t_trim} C not once in {temps.tolist()}")
+    z = np.random.default_rng(seed).standard_normal((draws, len(names)))
+    population = base + z @ curves
+    if step is not None:
+        _, step = _pair("temps_c", temps, "step", step, 3)
+        if shifts is None or sorted(shifts) != names:
+            raise MeasurementError("drift population: a trim shift for each source")
+        trims = _scalar("fraction", fraction) + z @ np.array([_scalar(f"shift of {n}", shifts[n]) for n in names])
+        population = population + np.outer(np.round(trims) - trims, step)
+    keep = (temps >= t_lo - 1e-6) & (temps <= t_hi + 1e-6)
+    for end in (t_lo, t_hi):
+        if not np.any(np.abs(temps - end) <= 1e-6):
+            raise MeasurementError(f"drift population: end point {end} C missing")
+    spread = population[:, keep].max(axis=1) - population[:, keep].min(axis=1)
+    return spread / (population[:, at[0]] * (t_hi - t_lo)) * 1e6
