@@ -112,7 +112,7 @@ def probed_core(sigmas):
         text, count = re.subn(rf"^({instance}) {top} ", rf"\1 {top}_{name} ", text, flags=re.M)
         if count != 1:
             raise SystemExit(f"core: {instance} does not hang from {top}")
-        # the string's drop times d: the string reads (1 + d) times its resistance at every temperature
+        # d times the string's drop: (1 + d) R, TC kept
         extra.append(f"E{name} {top} {top}_{name} {top}_{name} {bottom} {{d_{name.lower()}}}")
         sigmas[name] = ("", RES_UNIT_PCT * 1e-2 / units**0.5)
     for group, pattern in PNP_GROUPS.items():
@@ -186,8 +186,7 @@ def deck_text(run, cells, name, moved, control, code, netlist=""):
     """A deck with every source's parameter, those in moved set to their value."""
     sources, text = cells
     params = "".join(f".param d_{s.lower()}={moved.get(s, 0.0):.9g}\n" for s in sources)
-    # 1 pA a volt at every node: without it one point in about 1600 hit a singular matrix in
-    # gmin stepping; it moves VREF by 10 ppm at most, alike in every deck
+    # 1 pA/V shunts: no singular matrix in gmin stepping
     netlist = ".option rshunt=1e12\n" + netlist
     analysis = {"title": f"drift budget {name}", "code": code, "top": params + text, "netlist": netlist, "control": control}
     return reference.deck(run, VDD, analysis)
@@ -214,7 +213,7 @@ def trim_codes(run, cells):
                                                     reference.nodeset_lines(nodes)), files)
     vref = np.array([float(p["vref"][0]) for p in points])
     code, _, _ = measure.pick_code(np.arange(reference.CODES), vref, reference.TARGET_V)
-    # the neighbour on the other side of the target; VREF falls with the code
+    # codes either side of target
     a = code if vref[code] >= reference.TARGET_V else code - 1
     if not 0 <= a < reference.CODES - 1:
         raise SystemExit(f"nominal die: no two codes around {reference.TARGET_V} V")
@@ -291,7 +290,7 @@ def main():
         figures[f"{label}_median_ppm_per_c"] = float(np.median(drifts))
         figures[f"{label}_mean3sigma_ppm_per_c"] = float(drifts.mean() + 3 * drifts.std())
         figures[f"{label}_above_30_pct"] = float(np.mean(drifts > 30) * 100)
-    # the table for doc/spread.md, largest slope first
+    # table, largest slope first
     lines = ["| source | sigma | VREF untrimmed, 1 sigma | trim, steps | slope left, 1 sigma | box of the change |",
              "|---|---|---|---|---|---|"]
     for s, sigma, unit, untrimmed, trim, slope, box in sorted(rows, key=lambda r: -abs(r[5])):

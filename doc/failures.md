@@ -114,3 +114,24 @@ Figures from the startup bench (codes 0, 31 and 63, worst of the three) on the e
 - Seen: MBIAS's peak current in start-up reaches 2.03 times its settled value at ff_high_rc (ff, 1.98 V, high R and C) and -40 C, against our budget of 2 (`make crossings`); 1.87 at worst at the locked corners.
 - Attempt 1: 14 pull-down units in place of 16 (in a copy): 2.057 there, worse, while ss_cold and 125 C stayed at 45.1 us. The overshoot is the loop's own, not the pull-down's.
 - Attempt 2, kept: the op-amp's GATE pull-down while clamped of three L=8 um units in series in place of two: 1.875 there (`signoff sim crossings/crossings.toml startup --corner ff_high_rc`), every start-up and false-state row met at the locked corners and the crossings, the worst start-up 47.0 us at ss_cold and 125 C (from 45.2).
+
+## Drift after trim over the die population
+Figures from the trim bench on the extracted core at tt, `signoff sim -j 2 signoff/loubri.toml trim --corner tt --samples 20`, with each sample's drift taken at the model's code. Core figures from `signoff sim signoff/loubri_core.toml core_ptat --corner tt`; LVS from `signoff extract`, DRC from `signoff run signoff/loubri_core.toml --only drc`.
+- Seen: the drawn core of 1, 24 and 4 pnp units gives 0.7 to 24.5 ppm/C, mean 12.4, sigma 7.6. Mean plus 3 sigma is 35.1 ppm/C against the 30 of the new drift_mismatch_3sigma row. The untrimmed sigma is 3.42 mV.
+- Cause, from the drift budget bench (doc/spread.md): Q2 leads at 11.5 ppm/C a sigma. It is a single unit, and the kit moves xti with is, so its error is not PTAT and enters the PTAT loop with the offset's gain. Next come the mirror gates (8.4), the op-amp's pair and loads (8.2) and the resistor strings (7.7), 18.5 ppm/C in all.
+- Attempt 1: Q2 four units, QB 96, Q1 16, on a 12 x 12 array.
+  - VREF at code 31 fell to 0.7280 V (-2.9%, core_ptat). The lower current density lowers VBE1 and VBE2 by VT ln 4, whose weights do not cancel.
+  - Q1 at 18 units gave 0.7394 V. Q1 at 20 gave 0.7497 V, kept for the runs: cell 136.50 x 441.19 um, LVS matched, DRC clean.
+  - The nominal die then drifted 17.3 ppm/C after trim (from 3.3), VREF falling with temperature. A PTAT trim cannot move a slope back.
+  - 20 samples: mean 15.8, sigma 9.6, mean plus 3 sigma 44.6, worst 41.4 (sample 10). The untrimmed sigma was 3.25 mV. We did not isolate how the density moves the slope.
+- Attempt 2: as 1, with R0 of 30.2 units a side (30 in series, then five in parallel at the ground end) to re-centre the slope. The budget gives about +27 ppm/C for +1% on both R0 strings.
+  - VREF at code 31 was 0.7471 V (core_ptat), and the nominal die drifted 3.2 ppm/C at code 27. Cell 132.50 x 441.19 um, LVS matched, DRC clean, both planted faults still applied.
+  - 20 samples: mean 12.7, sigma 10.3, mean plus 3 sigma 43.8, worst 34.1. Samples 5 and 6 fail the per-sample drift_mismatch row.
+  - The drift budget bench did not finish on this core. One point of its nominal deck failed source stepping, and ngspice fell back to a transient operating point, which the bench counts as a failure.
+  - Reverted to the core of 1, 24 and 4 units, where every sample is within 30.
+- The 20 samples are a new draw after any netlist change: each added instance moves the mismatch draws of all that follow. Sample 6's untrimmed VREF was 0.7525, 0.7427 and 0.7565 V in the three runs. Between designs, a 20-sample mean plus 3 sigma moves by several ppm/C from the draw alone.
+- Not tried, for lack of time:
+  - The mirror at twice the gate area, as stacks of two across the mirror, the DAC and MBIAS, which keeps their ratios. It doubles GATE's load, against start-up's 3 us of margin at ss_cold.
+  - RSA, RSB and RSO at four times the units.
+  - With these and Q2's share halved, the budget's slope sigma would be about 13.2 against 18.5 ppm/C. Its mean plus 3 sigma would then be about 34 ppm/C (48.3 scaled). The op-amp's pair and loads alone give about 21 ppm/C, and the core does not hold them.
+- The budget bench's decks first hit a singular matrix in gmin stepping at one point in about 1600 (source MD0, 110 C). With `.option rshunt=1e12` in every deck none did; VREF moved by 10 ppm at most, alike in every deck.
