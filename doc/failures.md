@@ -144,3 +144,24 @@ Figures from the powerdown bench, `signoff sim signoff/loubri.toml powerdown --c
 - Cause, from a copy of that deck with the op-amp's nodes saved: X and D1 sit near VDD at the release, 10 us after the ramp, so the clamp ties X high while the start-up cell's pull-down and the clamp's own pull-down take GATE from VDD to 0.47 V in 1 us (0.85 V settled). The op-amp has no bias for about 3 us, until MBIAS's current lets the clamp go, and the core's current overshoots meanwhile.
 - Attempt 1: a MIM capacitor on the start-up cell's bias node NBS, so that its pull-down comes up over a few microseconds as on a supply ramp. 1, 2 and 4 pF gave 0.894, 0.882 and 0.879 V (same copy). Not kept: the pull-down's strength is not what sets the peak.
 - The row pd_peak stays open in the pending list.
+
+## Drift after trim over the die population
+Figures from the trim bench on the extracted core at tt, `signoff sim -j 2 signoff/loubri.toml trim --corner tt --samples 20`, with each sample's drift taken at the model's code. Core figures from `signoff sim signoff/loubri_core.toml core_ptat --corner tt`; LVS from `signoff extract`, DRC from `signoff run signoff/loubri_core.toml --only drc`.
+- Seen: the drawn core of 1, 24 and 4 pnp units gives 0.7 to 24.5 ppm/C, mean 12.4, sigma 7.6. Mean plus 3 sigma is 35.1 ppm/C against the 30 of the new drift_mismatch_3sigma row. The untrimmed sigma is 3.42 mV.
+- Cause, from the drift budget bench (doc/spread.md): Q2 leads at 11.5 ppm/C a sigma. It is a single unit, and the kit moves xti with is, so its error is not PTAT and enters the PTAT loop with the offset's gain. Next come the mirror gates (8.4), the op-amp's pair and loads (8.2) and the resistor strings (7.7), 18.5 ppm/C in all.
+- Attempt 1: Q2 four units, QB 96, Q1 16, on a 12 x 12 array.
+  - VREF at code 31 fell to 0.7280 V (-2.9%, core_ptat). The lower current density lowers VBE1 and VBE2 by VT ln 4, whose weights do not cancel.
+  - Q1 at 18 units gave 0.7394 V. Q1 at 20 gave 0.7497 V, kept for the runs: cell 136.50 x 441.19 um, LVS matched, DRC clean.
+  - The nominal die then drifted 17.3 ppm/C after trim (from 3.3), VREF falling with temperature. A PTAT trim cannot move a slope back.
+  - 20 samples: mean 15.8, sigma 9.6, mean plus 3 sigma 44.6, worst 41.4 (sample 10). The untrimmed sigma was 3.25 mV. We did not isolate how the density moves the slope.
+- Attempt 2: as 1, with R0 of 30.2 units a side (30 in series, then five in parallel at the ground end) to re-centre the slope. The budget gives about +27 ppm/C for +1% on both R0 strings.
+  - VREF at code 31 was 0.7471 V (core_ptat), and the nominal die drifted 3.2 ppm/C at code 27. Cell 132.50 x 441.19 um, LVS matched, DRC clean, both planted faults still applied.
+  - 20 samples: mean 12.7, sigma 10.3, mean plus 3 sigma 43.8, worst 34.1. Samples 5 and 6 fail the per-sample drift_mismatch row.
+  - The drift budget bench did not finish on this core. One point of its nominal deck failed source stepping, and ngspice fell back to a transient operating point, which the bench counts as a failure.
+  - Reverted to the core of 1, 24 and 4 units, where every sample is within 30.
+- The 20 samples are a new draw after any netlist change: each added instance moves the mismatch draws of all that follow. Sample 6's untrimmed VREF was 0.7525, 0.7427 and 0.7565 V in the three runs. Between designs, a 20-sample mean plus 3 sigma moves by several ppm/C from the draw alone.
+- Not tried, for lack of time:
+  - The mirror at twice the gate area, as stacks of two across the mirror, the DAC and MBIAS, which keeps their ratios. It doubles GATE's load, against start-up's 3 us of margin at ss_cold.
+  - RSA, RSB and RSO at four times the units.
+  - With these and Q2's share halved, the budget's slope sigma would be about 13.2 against 18.5 ppm/C. Its mean plus 3 sigma would then be about 34 ppm/C (48.3 scaled). The op-amp's pair and loads alone give about 21 ppm/C, and the core does not hold them.
+- The budget bench's decks first hit a singular matrix in gmin stepping at one point in about 1600 (source MD0, 110 C). With `.option rshunt=1e12` in every deck none did; VREF moved by 10 ppm at most, alike in every deck.
