@@ -75,6 +75,7 @@ def test_temperature_tags_apart():
     assert temperature_tag(125.0) == "_125c"
     assert temperature_tag(40.0) != temperature_tag(-40.0)
 
+
 # MODEL CODE
 # a falling sweep, 0.75 V between codes 29 and 30
 SWEEP_CODES = np.arange(64)
