@@ -175,7 +175,7 @@ def pnp_cell(header):
 def top():
     text = reference.top_cell()
     text, cores = re.subn(r"\bloubri_core\s*$", "drift_core", text, flags=re.M)
-    text, amps = re.subn(r"^(XAMP VDD VSS) B A (\S+ \S+) loubri_opamp\s*$", r"\1 BOS A \2 drift_opamp", text, flags=re.M)
+    text, amps = re.subn(r"^(XAMP VDD VSS) B A (\S+(?: \S+)*) loubri_opamp\s*$", r"\1 BOS A \2 drift_opamp", text, flags=re.M)
     if cores != 1 or amps != 1:
         raise SystemExit("top cell: expected one core and XAMP with + at B and - at A")
     return text.replace(".ends loubri", "VOS BOS B {d_offset}\n.ends loubri")
