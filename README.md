@@ -93,7 +93,7 @@ Design figures of the same run, held by the project's own rows:
 - `make typical` installs the pinned Python packages (requirements.txt), draws the core, compiles the model, runs every bench at the typical corner and prints a table of its figures.
 - `make test` installs the same packages, runs the unit tests of the measurement code and the fit, draws the core (`make layout`), compiles the model (`make model`, OpenVAF), then `signoff run` on signoff/loubri_core.toml and signoff/loubri.toml.
 - `make results` writes doc/results.md from the last sign-off run; `make plots` remakes the PNGs.
-- `make crossings` runs every bench once, nominal only, at the four corners between the specification's ranges (crossings/crossings.toml), outside CI, and writes build/crossings/table.md; doc/crossings.md keeps the result.
+- `make crossings` runs every bench once, nominal only, at the eight corners between the specification's ranges and the skewed processes (crossings/crossings.toml), outside CI, and writes build/crossings/table.md; doc/crossings.md keeps the result.
 
 The project needs `signoff`, the sign-off tool installed on the machine, together with ngspice 45, OpenVAF, KLayout's Python module (in $PYTHON_EXE) and the SKY130 kit under PDK_ROOT. The macro has no logic (its static pins drive inverters), so no digital flow, logic bench or logic fault applies. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in signoff/pending, which `.ci/run` prints; the open items are listed there with their reasons.
 
@@ -102,8 +102,8 @@ The project needs `signoff`, the sign-off tool installed on the machine, togethe
 | path | content |
 |---|---|
 | cells/ | SPICE subcircuits: loubri_core, loubri_opamp, loubri_trim, loubri_startup and the top, loubri |
-| benches/ | ngspice decks and the Python command benches (drift, trim, loop, opamp, model, budget) |
-| loubri/ | measurement code: box drift, code pick, settling, loop margins, the normal-state window, ngspice output |
+| benches/ | ngspice decks (among them powerdown) and the Python command benches (drift, trim, loop, opamp, model, budget, drift_budget) |
+| loubri/ | measurement code: box drift, code pick, trim steps against PTAT, settling, loop margins, the normal-state window, the drift budget's trim and population, ngspice output |
 | tests/ | unit tests of the measurement code; own inputs in tests/cases/ |
 | signoff/ | the configuration, the locked limits it includes, and the pending list |
 | layout/ | the klayout.db script that draws the core, and its plot |
