@@ -160,8 +160,33 @@ Figures from the trim bench on the extracted core at tt, `signoff sim -j 2 signo
   - The drift budget bench did not finish on this core. One point of its nominal deck failed source stepping, and ngspice fell back to a transient operating point, which the bench counts as a failure.
   - Reverted to the core of 1, 24 and 4 units, where every sample is within 30.
 - The 20 samples are a new draw after any netlist change: each added instance moves the mismatch draws of all that follow. Sample 6's untrimmed VREF was 0.7525, 0.7427 and 0.7565 V in the three runs. Between designs, a 20-sample mean plus 3 sigma moves by several ppm/C from the draw alone.
+- Baseline on the current design (op-amp tail of 12 units, Cc 11.6 pF, Cout 14 pF, the PD pin), from the CI run of the unchanged tree (`bash .ci/run` on a clean clone), extracted core:
+  - Drift at the model's code, samples 1 to 20: 6.58 1.45 17.32 10.60 20.89 8.68 11.49 18.20 10.23 7.94 34.72 35.90 5.41 21.33 10.28 20.87 20.76 2.09 26.38 6.85 ppm/C.
+  - Mean 14.9, sigma 9.9, mean plus 3 sigma 44.57, worst 35.90 (sample 12). Samples 11 and 12 are above 30. Untrimmed VREF, mean and 3 sigma, 0.7376 to 0.7576 V.
+  - Drift budget bench (`signoff sim signoff/loubri.toml drift_budget --corner tt --samples 0`, schematic core): slope sigma 18.4 ppm/C, predicted mean plus 3 sigma 49.0.
+  - Its leading sources a sigma: Q2 11.5, MB 6.8, MA and MO 3.5 each, op-amp pair halves 4.8 each, load sides 2.9 each, RSB 4.6, R0B 4.0, RSA and RSO 2.4 each, Q1 2.4 ppm/C.
+- Attempt 3: RSA, RSB and RSO at four times the units. Each is two strings of 20 units in parallel, so it keeps 10 units and the same drop. The schematic and the layout script's table changed together. The mirror was left as it is.
+  - Cell 148.81 x 409.29 um, 60906 um2, against 131.02 x 407.69 um, 53416 um2 (`make layout`). LVS matched and DRC was clean (`signoff run signoff/loubri_core.toml --only drc,lvs`).
+  - core_ptat gave 3.2175, VREF 0.74945 V at tt. Both planted faults still applied (`git apply --check` on a clean copy) once their context lines followed the new table rows.
+  - Drift budget bench on this core (schematic core, same command as the baseline's): RSB 2.32, RSA 1.18, RSO 1.16 ppm/C a sigma, every other source unchanged. Slope sigma 17.8 ppm/C, predicted mean plus 3 sigma 47.3 (49.0 before), 10.2% of dies above 30.
+  - Trim bench, 20 samples, `signoff sim -j 2 signoff/loubri.toml trim --corner tt --samples 20`, extracted core. Drift at the model's code, samples 1 to 20: 15.32 19.20 22.84 9.09 14.85 2.11 11.43 2.97 2.95 17.05 41.26 33.86 18.96 5.65 7.98 8.69 20.55 7.25 14.28 2.16 ppm/C.
+  - Mean 13.9, sigma 10.4, mean plus 3 sigma 45.1 (44.57 before), worst 41.3 (sample 11; 35.90 before). Samples 11 and 12 are above 30, as in the baseline. Untrimmed VREF, mean and 3 sigma, 0.7392 to 0.7590 V, sigma 3.31 mV.
+  - Other rows, all met, extracted core. At tt (`signoff sim -j 2 signoff/loubri.toml drift idd psrr loop model startup --corner tt --samples 0`):
+
+| figure | attempt 3 |
+|---|---|
+| drift, nominal die at code 30 | 3.33 ppm/C |
+| supply current | 29.1 uA |
+| PSRR at DC, 100 kHz | 58.4 dB, 50.9 dB |
+| phase margin | 70.2 deg |
+| model against transistors | 0.020% (code 0 -0.015%, code 63 +0.044%) |
+| start-up | 33.5 us (125 C) |
+
+  - Start-up (`signoff sim -j 2 signoff/loubri.toml startup --corner ss_cold,ff_hot --samples 0`): 26.5, 32.2 and 38.6 us at ss_cold and -40, 27 and 125 C, and 30.4 us at ff_hot and 125 C. Peak VREF 0.811 V (ff_hot, -40 C).
+  - Not kept. The 20 samples did not improve, and the budget's gain of 1.7 ppm/C in mean plus 3 sigma is well below what the redraw alone moves a 20-sample figure. Both figures stay far above 30, and the change costs 90 resistor units and 14% of the cell's area. The core is back at 10 units a degeneration group.
+  - The redraw: sample by sample, the attempt's drifts correlate with the baseline's at 0.57 only, though the op-amp cell did not change.
 - Not tried, for lack of time:
-  - The mirror at twice the gate area, as stacks of two across the mirror, the DAC and MBIAS, which keeps their ratios. It doubles GATE's load, against start-up's 3 us of margin at ss_cold.
-  - RSA, RSB and RSO at four times the units.
-  - With these and Q2's share halved, the budget's slope sigma would be about 13.2 against 18.5 ppm/C. Its mean plus 3 sigma would then be about 34 ppm/C (48.3 scaled). The op-amp's pair and loads alone give about 21 ppm/C, and the core does not hold them.
+  - The mirror at twice the gate area, as stacks of two across the mirror, the DAC and MBIAS, which keeps their ratios. It doubles GATE's load, while start-up at ss_cold and 125 C already sits at 38.6 us against our design figure of 40.
+  - Scaled by hand, not run: MA, MB and MO at 1/sqrt(2) of their budget shares (2.5, 4.8 and 2.5 ppm/C) on top of attempt 3 give a slope sigma of about 16.7 and a predicted mean plus 3 sigma of about 45, still above 30.
+  - The op-amp's pair and loads alone give about 8.2 ppm/C of slope sigma, about 21 ppm/C of mean plus 3 sigma, and the core does not hold them.
 - The budget bench's decks first hit a singular matrix in gmin stepping at one point in about 1600 (source MD0, 110 C). With `.option rshunt=1e12` in every deck none did; VREF moved by 10 ppm at most, alike in every deck.

@@ -124,4 +124,5 @@ By family, as a root sum of squares of the slope left (and of the untrimmed VREF
 - The op-amp's pair and loads leave 8.2 ppm/C a sigma, and the core cannot change them. For drifts spread like the absolute value of a normal slope, mean plus 3 sigma is 2.6 times that slope's sigma. The op-amp alone then gives about 21 ppm/C, before the core adds anything.
 - The DAC's units hardly count: their error moves Q1's current, which the trim sets anyway.
 - We tried Q2 at four units, with QB at 96 and Q1 at 20 (design failures, drift after trim). That halves Q2's sigma, and so its share. But the lower current density moved the nominal slope to -16 ppm/C. With the slope re-centred, the 20 samples did not improve.
+- We tried RSA, RSB and RSO at four times the units, two strings of 20 in parallel a group (design failures, drift after trim, attempt 3). The budget on that core, `signoff sim signoff/loubri.toml drift_budget --corner tt --samples 0` on the schematic core, halved their shares to 1.18, 2.32 and 1.16 ppm/C. The slope sigma fell from 18.4 to 17.8 ppm/C and the predicted mean plus 3 sigma from 49.0 to 47.3. The 20 samples gave 45.1 against 44.57, so we did not keep it.
 - Each netlist change redraws every sample, so a 20-sample figure can move by several ppm/C between designs from the draw alone. A budget over many dies is the better measure of an attempt.
