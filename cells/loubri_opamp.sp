@@ -91,9 +91,9 @@ XCP5 Z Y VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1 ad=0.2436 as=0.2436 pd=
 XGP1 OUT Y NGP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGP2 NGP Y NGP2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGP3 NGP2 Y NGP3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* opened by PD: with IB at VSS the clamp turns on and would fight the GATE pull-up
+* opened by PD, late: with IB at VSS the clamp turns on and would fight the GATE pull-up
 * L=2u: off leakage when hot; on, a small part of the three L=8u
-XGP4 NGP3 PDB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGP4 NGP3 PDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * switch X to D1, lvt W=2u: holds X to D1 when cold, with the pair pulling X down
 XCS X Z D1 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -108,6 +108,19 @@ XPG OUT PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.
 * IB to VSS: tail, sink and clamp detector off
 * L=1u: off leakage from IB when hot
 XPB IB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* WAKE DELAY
+* PDD, PDB some 5 us late after PD falls: the clamp's pull-down waits while X and D1
+* come down from VDD, not dragging GATE under its point before the clamp lets go
+* L=1u: off leakage, as the clamp's inverter
+XWN PDD PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pull-up, four in series: the clamp's 0.08 to 0.2 uA
+XWP1 PDD PD WP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWP2 WP1 PD WP2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWP3 WP2 PD WP3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWP4 WP3 PD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 1.8 pF to VDD, not VSS: PDD follows a supply ramp with PD low, no delay at power-up
+XCW PDD VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * WIRES
 CW1 X VSS 5f

@@ -143,7 +143,19 @@ Figures from the powerdown bench, `signoff sim signoff/loubri.toml powerdown --c
 - Seen: in the powerdown bench's ramp case (PD held high through the 10 us ramp, released at 20 us) VREF peaks at 0.896 V at ff_hot and -40 C, against the start-up's 0.83 V budget; the wake-ups after 1 ms of PD and the 1 us pulse stay under 0.82 V (sign-off run of the tree with the power-down, `signoff run signoff/loubri.toml`, outside CI).
 - Cause, from a copy of that deck with the op-amp's nodes saved: X and D1 sit near VDD at the release, 10 us after the ramp, so the clamp ties X high while the start-up cell's pull-down and the clamp's own pull-down take GATE from VDD to 0.47 V in 1 us (0.85 V settled). The op-amp has no bias for about 3 us, until MBIAS's current lets the clamp go, and the core's current overshoots meanwhile.
 - Attempt 1: a MIM capacitor on the start-up cell's bias node NBS, so that its pull-down comes up over a few microseconds as on a supply ramp. 1, 2 and 4 pF gave 0.894, 0.882 and 0.879 V (same copy). Not kept: the pull-down's strength is not what sets the peak.
-- The row pd_peak stays open in the pending list.
+- Where the peak comes from, in the same copy cut to the ramp case and run by ngspice directly (0.1 us step, ff_hot, -40 C, 0.891 V there against the bench's 0.896 V):
+  - the clamp's GATE pull-down cut, 0.769 V; the X to D1 switch held open, 0.748 V, no overshoot; the start-up cell's GATE pull-down cut, 0.875 V.
+  - So the clamp's own pull-down sets the peak. It pulls GATE while X is tied to D1 near VDD and the op-amp has no bias, and GATE stays near 0.55 V until the clamp lets go at 23 us.
+- Attempt 2: the clamp's pull-down enabled late after a release.
+  - Its series NMOS XGP4 takes PDD in place of PDB. PDD comes from a second inverter on PD, whose pull-up is four W=0.42 um, L=20 um PMOS in series, with 1.8 pF from PDD to VDD. PDD reaches 0.7 V about 5 us after PD falls, when the clamp has just let go (copy, ff_hot, -40 C). With PD low it follows a supply ramp through the capacitor.
+  - Powerdown bench at ff_hot, `signoff sim -j 2 signoff/loubri.toml powerdown --corner ff_hot --samples 0` (extracted core, schematic cells): pd_peak 0.776, 0.781 and 0.786 V at -40, 27 and 125 C, each the wake at code 0 at its own settled VREF. The ramp case peaks at 0.767, 0.755 and 0.748 V (0.896 V before, at -40 C).
+  - Wake-ups at -40, 27 and 125 C: ramp 16.7, 19.7 and 24.2 us; after 1 ms of PD 16.2, 20.7 and 25.1 us; pulse 14.8, 17.3 and 22.3 us. PD current at ff_hot, -40 C: 0.780 nA (0.777 nA before).
+  - In the copy, 0.29 pF gave 0.881 V and 1 pF 0.778 V at -40 C; 1.8 pF gave 0.768 V.
+  - Kept.
+- Attempt 3: the X to D1 switch held open by PDD as well, the clamp's inverter made a NAND of Y and PDD, with XGP4 back on PDB.
+  - Same bench and corner: pd_peak 0.776, 0.781 and 0.786 V, again the wake at code 0. The ramp case stays at its settled 0.748 V at every temperature.
+  - Slower wake-ups: ramp 21.0, 23.9 and 29.4 us; after 1 ms of PD 19.4, 24.5 and 30.6 us; pulse 15.7, 17.5 and 20.5 us. In the copy, with X free, VREF dips to 0.51 V at 30 us and the start-up cell fires a second time.
+  - Not kept. Attempt 2 meets the row with faster wake-ups and two devices fewer.
 
 ## Drift after trim over the die population
 Figures from the trim bench on the extracted core at tt, `signoff sim -j 2 signoff/loubri.toml trim --corner tt --samples 20`, with each sample's drift taken at the model's code. Core figures from `signoff sim signoff/loubri_core.toml core_ptat --corner tt`; LVS from `signoff extract`, DRC from `signoff run signoff/loubri_core.toml --only drc`.
