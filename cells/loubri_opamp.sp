@@ -110,8 +110,8 @@ XPG OUT PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.
 XPB IB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * WAKE DELAY
-* PDD, PDB some 5 us late after PD falls: the clamp's pull-down waits while X and D1
-* come down from VDD, not dragging GATE under its point before the clamp lets go
+* PDD, PDB some 5 us late after PD falls: with the supply up, the clamp's pull-down waits
+* until the op-amp has its bias, not dragging GATE under its point while X sits at D1
 * L=1u: off leakage, as the clamp's inverter
 XWN PDD PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pull-up, four in series: the clamp's 0.08 to 0.2 uA
@@ -119,7 +119,7 @@ XWP1 PDD PD WP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218
 XWP2 WP1 PD WP2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XWP3 WP2 PD WP3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XWP4 WP3 PD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 1.8 pF to VDD, not VSS: PDD follows a supply ramp with PD low, no delay at power-up
+* 1.8 pF to VDD, not VSS: PDD follows a supply ramp with PD low
 XCW PDD VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * WIRES
