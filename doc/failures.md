@@ -151,7 +151,7 @@ Figures from the powerdown bench, `signoff sim signoff/loubri.toml powerdown --c
   - Powerdown bench at ff_hot, `signoff sim -j 2 signoff/loubri.toml powerdown --corner ff_hot --samples 0` (extracted core, schematic cells): pd_peak 0.776, 0.781 and 0.786 V at -40, 27 and 125 C, each the wake at code 0 at its own settled VREF. The ramp case peaks at 0.767, 0.755 and 0.748 V (0.896 V before, at -40 C).
   - Wake-ups at -40, 27 and 125 C: ramp 16.7, 19.7 and 24.2 us; after 1 ms of PD 16.2, 20.7 and 25.1 us; pulse 14.8, 17.3 and 22.3 us. PD current at ff_hot, -40 C: 0.780 nA (0.777 nA before).
   - In the copy, 0.29 pF gave 0.881 V and 1 pF 0.778 V at -40 C; 1.8 pF gave 0.768 V.
-  - The other rows, `signoff sim -j 2 signoff/loubri.toml BENCH --corner C --samples 0`, all met: start-up at ss_cold 26.5, 32.2 and 38.7 us at -40, 27 and 125 C (38.6 us before); start-up VREF peak 0.812 V at worst (ff_hot, -40 C); escape from the false states 35.8 us at worst (ss_cold, 125 C; tt 26.3, ff_hot 21.0); PD current at tt, 27 C 0.802 nA; the wake-ups at tt 28.8 us at worst; at tt, supply current 29.1 uA, PSRR 58.4 dB at DC and 42.7 dB at 100 kHz, phase margin 70.2 deg at worst.
+  - The other rows, `signoff sim -j 2 signoff/loubri.toml BENCH --corner C --samples 0`, all met: start-up at ss_cold 26.5, 32.2 and 38.7 us at -40, 27 and 125 C (38.6 us before); start-up VREF peak 0.812 V at worst (ff_hot, -40 C); escape from the false states 35.8 us at worst (ss_cold, 125 C; tt 26.3, ff_hot 21.0); PD current at tt, 27 C 0.802 nA; the wake-ups 28.8 us at worst at tt and 34.1 us at ss_cold (125 C), pd_peak 0.787 V at both; at tt, supply current 29.1 uA, PSRR 58.4 dB at DC and 42.7 dB at 100 kHz, phase margin 70.2 deg at worst.
   - PD current at ff_hot is 1.85 nA at 27 C and 146.1 nA at 125 C, alike with attempt 3; we have no run of the earlier circuit at those points to set it against.
   - The planted fault pd_clamp_series, its patch moved to the new lines, applies to a clean copy, and there the bench reads 2363 nA at tt, 27 C (`signoff sim signoff/loubri.toml powerdown --corner tt --samples 0 --at temp=27` in the patched copy).
   - Kept.
