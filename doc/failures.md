@@ -136,7 +136,7 @@ Figures from the powerdown bench, `signoff sim signoff/loubri.toml powerdown --c
 - Of that 0.59 nA, 0.51 nA is ngspice's gmin of 1e-12 S across every reverse-biased junction (the core's mirror units' drains sit near 0 V): the same point with gmin at 1e-15 S gives 0.085 nA. The bench keeps the default gmin, so its figure errs high.
 - The bench's figure still falls at 1 ms of PD high: 0.78 nA at 0.9 to 1.1 ms, 0.68 nA at 1.9 to 2.1 ms, against 0.59 nA at the operating point (tt, 27 C, code 31). Nodes without a DC path (X and D1 through the loads' leakage, the trim cell's cut supply) settle over milliseconds; we read 1.0 to 1.1 ms to keep the bench near 100 s a run. Sample by sample the transient supply current rings by about 40 nA; the mean over 100 us moved by under 0.01 nA between a 0.2 us and a 5 us step limit and with reltol 1e-5.
 - With PD high at ff_hot and 125 C the supply current is 120.7 nA (bench), 115.8 nA of it in the core's lvt mirror, bias and DAC units at VGS = 0 (from the drops across their source strings: 26.2 nA each for MA, MB and MO, 5.5 for MBIAS, 31.7 for the DAC). GATE is at VDD; only a change to the core (cut source strings, or standard-threshold units) would lower it.
-- Wake-up overshoot: with PD held through the supply ramp and released at 20 us, VREF peaks at 0.829 V at ff_hot and -40 C (GATE falls from VDD to 0.35 V in 1 us while the op-amp has no bias yet); after a 1 ms hold from running it stays under its settled value. Not mended; the pd_peak row prints it against the start-up's 0.83 V.
+- Wake-up overshoot: with PD held through the supply ramp and released at 20 us, VREF peaks at 0.829 V at ff_hot and -40 C (GATE falls from VDD to 0.35 V in 1 us while the op-amp has no bias yet); after a 1 ms hold from running it stays under its settled value. With the op-amp's later tail and Cout it reached 0.896 V; mended by the wake delay on the clamp's pull-down (next section).
 - ngspice: `reset` reloads the circuit and drops an earlier `alter @vpd[pwl]`, so the deck alters PD's waveform after each reset.
 
 ## VREF overshoot after a release of PD held through the ramp
