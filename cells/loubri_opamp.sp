@@ -110,7 +110,7 @@ XPG OUT PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.
 XPB IB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * WAKE DELAY
-* PDD, PDB some 5 us late after PD falls: with the supply up, the clamp's pull-down waits
+* PDD is PDB some 5 us late after PD falls: with the supply up, the clamp's pull-down waits
 * until the op-amp has its bias, not dragging GATE under its point while X sits at D1
 * L=1u: off leakage, as the clamp's inverter
 XWN PDD PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
