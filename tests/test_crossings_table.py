@@ -27,6 +27,8 @@ def test_rows_land_in_their_corner():
         "20.56 uV, met",
         "46.1 uV at temp=27, **missed**",
     ]
+    # a row with no limit is printed, not counted as missed
+    assert row_line(text, "idd_printed") == ["idd_printed", "no limit", "21.31 uA, printed", ""]
     assert "2 row results missed or without value, 1 runs stopped." in text
 
 

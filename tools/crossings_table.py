@@ -9,7 +9,8 @@ from pathlib import Path
 FIGURE = re.compile(r"^\w+=[-+0-9.eE]+(\.\.[-+0-9.eE]+)?$")
 ROW = re.compile(r"^row (?P<name>\w+), (?P<status>[^:]+): (?P<rest>.*)$")
 JUDGED = re.compile(r"^(?P<value>[-+0-9.eE]+) ?(?P<unit>[^(]*?) \((?P<limit>[^)]*)\) at (?P<where>[^;]+)")
-STATUSES = ("met", "missed", "not measured")
+# measured: a row with no limit, printed
+STATUSES = ("met", "missed", "not measured", "measured")
 
 
 # LOG
@@ -64,7 +65,7 @@ def cell(entry):
         return ""
     if entry["status"] == "not measured":
         return "no value"
-    word = "met" if entry["status"] == "met" else "**missed**"
+    word = {"met": "met", "measured": "printed"}.get(entry["status"], "**missed**")
     where = entry["where"].split(" ", 1)
     at = f" at {where[1]}" if len(where) > 1 else ""
     return f"{entry['value']} {entry['unit']}{at}, {word}".replace("  ", " ")
@@ -118,7 +119,7 @@ def table(config, folder, corners, benches):
             lines.append(f"| {run['bench']} | {run['where']} | {text.replace('|', '/')} |")
 
     stopped = sum(run["stopped"] for runs, _, _ in logs.values() for run in runs)
-    missed = sum(row["status"] != "met" for _, rows, _ in logs.values() for row in rows)
+    missed = sum(row["status"] not in ("met", "measured") for _, rows, _ in logs.values() for row in rows)
     lines += ["", f"{missed} row results missed or without value, {stopped} runs stopped."]
     return "\n".join(lines) + "\n"
 

@@ -123,6 +123,8 @@ The start-up row was met at 47.0 us (ss_cold, 125 C) against a design figure of 
 - Attempt 2, the tail at 16 units (8 IB) with the second stage at the same density, Cc doubled and Cout 12 pF: 33.7 us in the copy and 34.4 us on the bench, phase margin 63.2 deg at worst (ff_hot), but the op-amp's systematic offset reached -97.8 uV at ff_hot (budget 100) and the tail's VDS 102.9 mV at ss_cold (budget 100). Rejected for those margins.
 - Attempt 3, kept: the tail at 12 units (6 IB), the second stage two units, Cc 11.6 pF (76 um square) and Cout 14 pF (84 um square). Start-up 38.9 us at ss_cold and 125 C, 39.95 us at worst over the crossings (fs, 1.62 V, 125 C, high R and C), peak VREF 0.815 V at worst (sf, 1.98 V, -40 C); with 12 pF the peak there reached 0.842 V, over our 0.83 V. The op-amp bench gives an offset of -51 uV at worst, a change of 19 uV, 86 dB of gain, a tail VDS of 115 mV and a pair margin of 188 mV (ss_cold), and an offset sigma of 127 uV over 20 samples at tt (173 before); the loop 67.1 deg at worst (ff_hot, 125 C); PSRR at 100 kHz 41.6 dB at worst (ff_hot, -40 C, 44.9 before); supply current 29.1 uA at tt (27.7 before). Runs: `signoff sim signoff/loubri.toml BENCH --corner C --samples 0` for startup, opamp, loop, psrr, idd and falsestate at tt, ss_cold and ff_hot, and `signoff sim crossings/crossings.toml startup --corner C` at the four skewed crossings; schematic op-amp, trim and start-up cells, extracted core.
 
+- At the crossings (`make crossings`, doc/crossings.md) the kept point costs the op-amp's own budgets: offset change 65.1 and 87.6 uV at ss_low_rc and fs_hot_hv (40 uV budget; 30.0 uV at ss_low_rc with the tail of eight units) and tail VDS 96.2 and 93.1 mV (100 mV budget), while every row of the specification stays met there. Start-up is 40.15 us at fs_cold_lv and 125 C. Open in the pending list; the next step is the tail's headroom (a wider tail unit or a lower tail VDSAT) before its current.
+
 ## MSB steering switch starved when cold
 - Seen (review of the drawn circuit, finding R20): every switch into E1 was an lvt W=0.42 L=1, bit 0's size, while bit 5 steers 24 units (about 1.85 uA). The drift bench's new sweeps on that cell, ss_cold (`signoff sim signoff/loubri.toml drift --corner ss_cold --samples 0`, extracted core, schematic trim cell): 369 mV across the bit-5 switch at code 63 and -40 C, one step the wrong way at -40 C, the worst step 274% off its PTAT size, drift 28.3 ppm/C at code 32 against 5.6 at code 31. A throw-away deck on the same netlist gave 3.3, 7.0, 15, 33, 80 and 369 mV across bits 0 to 5: bit 4 was over 50 mV too.
 - Cause: at ss, -40 C and 1.62 V the switch's gate is at VDD and its source at E1 (0.81 V), so it runs near threshold; bit 5's current saturates it and DK5 rises to 1.19 V, out of its units' VSD.
