@@ -73,7 +73,20 @@ Every figure below is from one run of `make crossings CROSSING_JOBS=3` on 2026-1
 
 ## Power-down after the wake delay
 
-@PDX@
+`signoff sim -j 3 crossings/crossings.toml powerdown --corner CORNER --samples 0` at commit e9ff06b, with the wake delay; worst over -40, 27 and 125 C:
+
+| corner | wake-up after 1 ms of PD | 1 us pulse | PD held through the ramp | VREF peak after PD falls |
+|---|---|---|---|---|
+| ss_cold_hv | 30.31 us, met | 27.39 us, met | 29.22 us, met | 0.7879 V, met |
+| ff_hot_lv | 26.88 us, met | 22.56 us, met | 25.84 us, met | 0.7852 V, met |
+| ss_low_rc | 26.37 us, met | 22.74 us, met | 25.23 us, met | 0.7873 V, met |
+| ff_high_rc | 30.11 us, met | 28.1 us, met | 29.11 us, met | 0.7863 V, met |
+| sf_hot_lv | 24.96 us, met | 22.01 us, met | 24.23 us, met | 0.7848 V, met |
+| sf_cold_hv | 29.1 us, met | 26.97 us, met | 28.59 us, met | 0.7858 V, met |
+| fs_cold_lv | 34.11 us, met | 28.73 us, met | 32.62 us, met | 0.787 V, met |
+
+- Every power-down row is met at these seven crossings; the worst wake-up is 34.1 us (fs_cold_lv, 125 C) and the highest peak 0.788 V.
+- The run at fs_hot_hv had not finished when these notes were written, so that column is not here; before the wake delay it gave 0.900 V there.
 
 ## The runs before
 

@@ -2,7 +2,7 @@
 
 Loubri is a trimmed 0.75 V voltage reference hard macro on SKY130 for an image-sensor chip. It sits beside the pixel-timing logic and holds its value through that logic's supply noise and through temperature. VREF is a weighted sum of two pnp base-emitter voltages and the op-amp loop's PTAT term; one 6-bit code, set once at 27 C, trims both the value and the slope.
 
-Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted core. Unless a line says otherwise, figures come from the CI run of this tree on a clean clone on 2026-12-25 (`bash .ci/run`, SIGNOFF PASS for loubri_core and SIGNOFF OPEN for loubri, with three own rows open in signoff/pending; its tables are in doc/results.md): the core extracted from its drawn layout (capacitance), the op-amp, trim and start-up cells as schematics. Corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 125 C, low R and C); mismatch samples are 20 fixed seeds at tt (start-up also at ss_cold).
+Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted core. Unless a line says otherwise, figures come from the CI run of this tree on a clean clone on 2026-12-25 (`bash .ci/run`, SIGNOFF PASS for loubri_core and SIGNOFF OPEN for loubri, with two own rows open in signoff/pending; its tables are in doc/results.md): the core extracted from its drawn layout (capacitance), the op-amp, trim and start-up cells as schematics. Corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 125 C, low R and C); mismatch samples are 20 fixed seeds at tt (start-up also at ss_cold).
 
 ## Block diagram
 
@@ -39,17 +39,17 @@ Every figure below names the run that made it and whether it comes from the mode
 | VREF before trim | code 31, 27 C, 1.8 V, mean and 3 sigma of 20 samples | 737.6 | 747.6 | 757.6 | mV | trim bench |
 | drift, box, after the 27 C trim | -40 to 125 C | | 3.3 (tt) | 7.7 (ff_hot) | ppm/C | drift bench, 2.2 at ss_cold |
 | drift at codes 31 and 32 | each against its own 27 C value, every corner | | | 6.5 (ss_cold) | ppm/C | drift bench |
-| drift of each sample after its trim at the model's code | tt, 20 samples; mean plus 3 sigma 44.6 | 1.5 | 14.9 (mean) | 35.9 | ppm/C | trim bench; 2 of 20 over 30 |
+| drift of each sample after its trim at the model's code | tt, 20 samples; mean plus 3 sigma 44.7 | 1.4 | 14.9 (mean) | 35.9 | ppm/C | trim bench; 2 of 20 over 30 |
 | PSRR at DC | every corner, -40, 27, 125 C | 48.4 | | 85.9 | dB | psrr bench |
 | PSRR at 100 kHz | every corner, -40, 27, 125 C | 41.5 | | 48.4 | dB | psrr bench |
 | supply current | tt, settled | | 29.1 | | uA | idd bench |
-| supply current, PD high | tt, 27 C | | 0.80 | | nA | powerdown bench |
+| supply current, PD high | tt, 27 C | | 0.80 | 1 | nA | powerdown bench (design figure 0.5) |
 | supply current, PD high | every corner, -40 to 125 C | 0.62 | | 146 | nA | powerdown bench (ff_hot, 125 C: the core's lvt units at VGS = 0) |
-| start-up, VREF within 1% | 10 us ramp, no initial conditions, codes 0, 31, 63, every corner and temperature | 20.4 | | 38.6 | us | startup bench |
-| start-up over samples | tt and ss_cold, -40 and 27 C, 20 samples | 18.2 | | 32.3 | us | startup bench |
-| VREF peak during start-up | every corner and temperature | 0.778 | | 0.813 | V | startup bench |
-| wake-up from PD, VREF within 1% | after 1 ms of PD, codes 0, 31, 63; after a 1 us pulse; PD held through the ramp; every corner and temperature | 10.9 | | 32.9 | us | powerdown bench |
-| VREF peak after PD falls | every corner and temperature | 0.778 | | 0.896 | V | powerdown bench (ff_hot, -40 C, PD held through the ramp) |
+| start-up, VREF within 1% | 10 us ramp, no initial conditions, codes 0, 31, 63, every corner and temperature | 20.5 | | 38.7 | us | startup bench |
+| start-up over samples | tt and ss_cold, -40 and 27 C, 20 samples | 18.0 | | 32.3 | us | startup bench |
+| VREF peak during start-up | every corner and temperature | 0.778 | | 0.812 | V | startup bench |
+| wake-up from PD, VREF within 1% | after 1 ms of PD, codes 0, 31, 63; after a 1 us pulse; PD held through the ramp; every corner and temperature | 14.8 | | 34.1 | us | powerdown bench |
+| VREF peak after PD falls | every corner and temperature | 0.776 | | 0.787 | V | powerdown bench |
 | escape from a false state | resistor-only, GATE low, 1 ms ramp | 12.3 | | 35.8 | us | falsestate bench |
 | loop phase margin | codes 0, 24, 31, 63, every corner and temperature | 67.1 | | 76.2 | deg | loop bench |
 | trim range, code 0 | 27 C, 1.8 V, every corner | +4.07 | | +4.33 | % | trim bench |
@@ -103,7 +103,7 @@ model/loubri.va is the Verilog-A model, compiled by `make model` with OpenVAF fo
 - VREF load. VREF is the output resistor (21 units, about 212 kohm) with 14 pF across it; a DC load of 1 Mohm lowers it by about 17%. Drive a high-impedance input only, such as the follow-on buffer's (0.5 pF in the benches).
 - Cout. The 14 pF is on chip (cap_mim_m3_1, 84 um x 84 um); it sets the output pole near 53 kHz and the rejection at 100 kHz. It is no larger because its Rout*Cout tail is most of the start-up time. Nothing is needed outside.
 - Start-up. A PTAT detector in the macro pulls GATE down and sinks a bias unit from B until the loop's PTAT voltage is there; a supply ramp of 10 us settles as in the table.
-- Power-down. PD high pulls GATE to VDD (every mirror, bias and DAC unit off), pulls the op-amp's bias to VSS, opens the clamp's GATE pull-down, cuts the start-up cell's bias string and the trim cell's inverter supply; VREF discharges through Rout. When PD falls the start-up cell sees no PTAT voltage and starts the core as on a supply ramp. PD may be held high through the supply ramp. The current with PD high is leakage: under 1 nA at tt and 27 C, but the core's lvt mirror units at VGS = 0 carry tens of nA when hot (table).
+- Power-down. PD high pulls GATE to VDD (every mirror, bias and DAC unit off), pulls the op-amp's bias to VSS, opens the clamp's GATE pull-down, cuts the start-up cell's bias string and the trim cell's inverter supply; VREF discharges through Rout. When PD falls the start-up cell sees no PTAT voltage and starts the core as on a supply ramp; the op-amp's clamp pull-down waits about 5 us for the op-amp's bias, so VREF does not overshoot. PD may be held high through the supply ramp. The current with PD high is leakage: under 1 nA at tt and 27 C, but the core's lvt mirror units at VGS = 0 carry tens of nA when hot (table).
 - TRIM pins. Static levels of the VDD domain; each pin drives one minimum inverter, so a pin must not float. The code acts as long as it is applied; the settling after a code change was not simulated.
 - Logic. The macro has no logic (the static pins drive inverters), so no digital flow, logic bench or logic fault applies.
 

@@ -5,7 +5,7 @@ The netlist column says which cells each bench simulated extracted from the draw
 
 ## loubri_core
 
-`signoff run signoff/loubri_core.toml`, 2026-12-25 15:50 UTC: SIGNOFF PASS.
+`signoff run signoff/loubri_core.toml`, 2026-12-25 21:44 UTC: SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -13,40 +13,53 @@ The netlist column says which cells each bench simulated extracted from the draw
 
 ## loubri
 
-`signoff run signoff/loubri.toml`, 2026-12-25 16:01 UTC: SIGNOFF PASS.
+`signoff run signoff/loubri.toml`, 2026-12-25 22:14 UTC: SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| VREF error at 27 C after trim, typical corner | at least -0.5, at most 0.5 | 0.053569 | % | tt | 0.053569 | 0.053569 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| VREF error at 27 C after trim, each corner's process and supply | at least -0.5, at most 0.5 | 0.053569 | % | tt | -0.049838 | 0.053569 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| Drift after a 27 C trim, box method, -40 to 125 C | at most 30 | 5.2628 | ppm/C | ff_hot | 3.3001 | 5.2628 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| Drift after a 27 C trim, stretch goal | at most 15 | 5.2628 | ppm/C | ff_hot | 3.3001 | 5.2628 | met on the schematic (stretch) | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| VREF error at 27 C and 1.8 V after a code sweep, 20 mismatch samples | at least -0.5, at most 0.5 | 0.075492 | % | tt sample 1 | -0.057478 | 0.075492 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| VREF before trim at the nominal code, mean and 3 sigma over 20 mismatch samples | no limit | 0.73776 | V | tt, 3sigma of 20 samples | 0.73776 | 0.75827 | measured on the schematic (stretch) | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| PSRR at DC | at least 45 | 48.38 | dB | ss_cold temp=125 | 48.38 | 64.725 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| PSRR at 100 kHz | at least 35 | 44.863 | dB | ff_hot temp=-40 | 44.863 | 60.79 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| Supply current, settled, typical corner | at most 40 | 27.682 | uA | tt | 27.682 | 27.682 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| VREF within 1% after a 10 us supply ramp with no initial conditions | at most 50 | 47.01 | us | ss_cold temp=125 | 23.13 | 47.01 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| Phase margin of the op-amp loop | at least 45 | 60.3 | deg | ff_hot temp=125 | 60.3 | 72.63 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| Model against transistors on VREF, -40 to 125 C | at most 0.1 | 0.0063484 | % | ff_hot | 0.0061452 | 0.0063484 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| Op-amp offset at 27 C on a replica load, systematic part | at least -100, at most 100 | -57.8 | uV | ff_hot | -57.8 | -52.35 | met on the schematic | schematic |
-| Op-amp offset at 27 C on a replica load, random and systematic, sigma over 20 mismatch samples | at most 250 | 173.04 | uV | tt, sigma of 20 samples | 173.04 | 173.04 | met on the schematic | schematic |
-| Op-amp offset change from -40 to 125 C, finite gain included | at most 40 | 10.82 | uV | ss_cold | 4.259 | 10.82 | met on the schematic | schematic |
-| Op-amp DC gain at 27 C | at least 80 | 86.67 | dB | ff_hot | 86.67 | 88.83 | met on the schematic | schematic |
-| Input pair VDS above 4 VT + 50 mV, worst over -40 to 125 C | at least 0 | 235 | mV | ss_cold | 235 | 669 | met on the schematic | schematic |
-| Tail VDS, worst over -40 to 125 C | at least 100 | 131.8 | mV | ss_cold | 131.8 | 144.6 | met on the schematic | schematic |
-| Escape from a resistor-only state, from GATE held low, and after a 1 ms ramp | at most 50 | 44.04 | us | ss_cold temp=125 | 16.08 | 44.04 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| Escape from the false states over 20 mismatch samples | at most 50 | 27.34 | us | tt temp=27 sample 10 | 18.91 | 27.34 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| Start-up from a 10 us ramp over 20 mismatch samples, worst of codes 0, 31 and 63 | at most 50 | 40.42 | us | ss_cold temp=27 sample 18 | 27.61 | 40.42 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| Highest VREF during start-up, codes 0, 31 and 63 | at most 0.83 | 0.7865 | V | ss_cold temp=125 | 0.7758 | 0.7865 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| Highest MBIAS current during start-up over its settled value, from the drop across its source resistors, codes 0, 31 and 63 | at most 2 | 1.745 | times | ff_hot temp=-40 | 1.213 | 1.745 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| VREF at code 0 against 0.75 V, 27 C and 1.8 V: the untrimmed mean and 3 sigma (-0.26% and 0.46% over 20 samples, tt) and 1% beyond | at least 2.2 | 4.0554 | % | ff_hot | 4.0554 | 4.3145 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| VREF at code 63 against 0.75 V, 27 C and 1.8 V: the untrimmed mean and 3 sigma (-0.26% and 0.46% over 20 samples, tt) and 1% beyond | at least -50, at most -2.7 | -3.6564 | % | ss_cold | -3.906 | -3.6564 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| Largest step of the 64-code sweep at 27 C and 1.8 V | at most 0.25 | 0.18607 | % | ss_cold | 0.17861 | 0.18607 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| VREF error at 27 C after trim, typical corner | at least -0.5, at most 0.5 | -0.056069 | % | tt | -0.056069 | -0.056069 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| VREF error at 27 C after trim, each corner's process and supply | at least -0.5, at most 0.5 | -0.056069 | % | tt | -0.056069 | 0.051796 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| Drift after a 27 C trim, box method, -40 to 125 C | at most 30 | 7.6915 | ppm/C | ff_hot | 2.1796 | 7.6915 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| Drift after a 27 C trim, stretch goal | at most 15 | 7.6915 | ppm/C | ff_hot | 2.1796 | 7.6915 | met on the schematic (stretch) | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| VREF error at 27 C and 1.8 V after a code sweep, 20 mismatch samples | at least -0.5, at most 0.5 | 0.071949 | % | tt sample 3 | -0.051687 | 0.071949 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| VREF before trim at the nominal code, mean and 3 sigma over 20 mismatch samples | no limit | 0.73757 | V | tt, 3sigma of 20 samples | 0.73757 | 0.75756 | measured on the schematic (stretch) | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| PSRR at DC | at least 45 | 48.391 | dB | ss_cold temp=125 | 48.391 | 85.852 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
+| PSRR at 100 kHz | at least 35 | 41.547 | dB | ff_hot temp=-40 | 41.547 | 48.387 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
+| Supply current, settled, typical corner | at most 40 | 29.108 | uA | tt | 29.108 | 29.108 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
+| VREF within 1% after a 10 us supply ramp with no initial conditions | at most 50 | 38.65 | us | ss_cold temp=125 | 20.47 | 38.65 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
+| Phase margin of the op-amp loop | at least 45 | 67.06 | deg | ff_hot temp=125 | 67.06 | 76.18 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| Model against transistors on VREF, -40 to 125 C | at most 0.1 | 0.025026 | % | ss_cold | 0.018428 | 0.025026 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| Op-amp offset at 27 C on a replica load, systematic part | at least -100, at most 100 | -51.18 | uV | ff_hot | -51.18 | -44.84 | met on the schematic | schematic |
+| Op-amp offset at 27 C on a replica load, random and systematic, sigma over 20 mismatch samples | at most 250 | 127.48 | uV | tt, sigma of 20 samples | 127.48 | 127.48 | met on the schematic | schematic |
+| Op-amp offset change from -40 to 125 C, finite gain included | at most 40 | 18.96 | uV | ss_cold | 16.23 | 18.96 | met on the schematic | schematic |
+| Op-amp DC gain at 27 C | at least 80 | 86.06 | dB | ff_hot | 86.06 | 91.81 | met on the schematic | schematic |
+| Input pair VDS above 4 VT + 50 mV, worst over -40 to 125 C | at least 0 | 187.8 | mV | ss_cold | 187.8 | 610.7 | met on the schematic | schematic |
+| Tail VDS, worst over -40 to 125 C | at least 100 | 115 | mV | ss_cold | 115 | 127.1 | met on the schematic | schematic |
+| Escape from a resistor-only state, from GATE held low, and after a 1 ms ramp | at most 50 | 35.82 | us | ss_cold temp=125 | 12.29 | 35.82 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
+| Escape from the false states over 20 mismatch samples | at most 50 | 21.26 | us | tt temp=27 sample 19 | 13.92 | 21.26 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
+| Start-up from a 10 us ramp over 20 mismatch samples, worst of codes 0, 31 and 63 | at most 50 | 32.34 | us | ss_cold temp=27 sample 12 | 17.97 | 32.34 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
+| Highest VREF during start-up, codes 0, 31 and 63 | at most 0.83 | 0.8119 | V | ff_hot temp=-40 | 0.778 | 0.8119 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
+| Highest MBIAS current during start-up over its settled value, from the drop across its source resistors, codes 0, 31 and 63 | at most 2 | 1.418 | times | ff_hot temp=-40 | 1.015 | 1.418 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
+| VREF at code 0 against 0.75 V, 27 C and 1.8 V: the untrimmed mean and 3 sigma (-0.26% and 0.46% over 20 samples, tt) and 1% beyond | at least 2.2 | 4.0659 | % | ff_hot | 4.0659 | 4.3317 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| VREF at code 63 against 0.75 V, 27 C and 1.8 V: the untrimmed mean and 3 sigma (-0.26% and 0.46% over 20 samples, tt) and 1% beyond | at least -50, at most -2.7 | -3.641 | % | ss_cold | -3.8955 | -3.641 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| Largest step of the 64-code sweep at 27 C and 1.8 V | at most 0.25 | 0.1861 | % | ss_cold | 0.1786 | 0.1861 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
 | Steps of the 64-code sweep against the direction of the range | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| Drift of each mismatch sample after its own 27 C trim at 1.8 V, box method | at most 30 | 24.468 | ppm/C | tt sample 14 | 1.7348 | 24.468 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| Drift of each mismatch sample after its own 27 C trim at 1.8 V, box method, at the model's code from one measurement as the trim procedure sets it | at most 30 | 35.915 | ppm/C | tt sample 12 | 1.3935 | 35.915 | missed on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| Drift after each sample's own 27 C trim at the model's code, box method: mean plus 3 sigma over 20 mismatch samples, the die population | at most 30 | 44.7 | ppm/C | tt, 3sigma of 20 samples | -15.2 | 44.7 | missed on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
 | Noise of one res_high_po unit at 1 kHz over sqrt(4kTR): the models give the resistors their thermal noise | at least 0.95, at most 1.05 | 1 |  | tt temp=27 | 1 | 1 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| Model against transistors on VREF at code 0, 27 C: the trim range in the model | at least -0.1, at most 0.1 | -0.017431 | % | ff_hot | -0.017431 | -0.0030355 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| Model against transistors on VREF at code 63, 27 C: the trim range in the model | at least -0.1, at most 0.1 | 0.043334 | % | tt | 0.041302 | 0.043334 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| The model's code from one 27 C measurement against the code sweep's, each mismatch sample | at most 1 | 1 | codes | tt sample 13 | 0 | 1 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| VREF at the model's code against 0.75 V, 27 C and 1.8 V, each mismatch sample | at least -0.5, at most 0.5 | 0.075492 | % | tt sample 1 | -0.057478 | 0.075492 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| Model against transistors on VREF at code 0, 27 C: the trim range in the model | at least -0.1, at most 0.1 | -0.017324 | % | ff_hot | -0.017324 | -0.0039343 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| Model against transistors on VREF at code 63, 27 C: the trim range in the model | at least -0.1, at most 0.1 | 0.044392 | % | ss_cold | 0.04134 | 0.044392 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| The model's code from one 27 C measurement against the code sweep's, each mismatch sample | at most 1 | 1 | codes | tt sample 3 | 0 | 1 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| VREF at the model's code against 0.75 V, 27 C and 1.8 V, each mismatch sample | at least -0.5, at most 0.5 | -0.12356 | % | tt sample 4 | -0.12356 | 0.1148 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| Steps of the 64-code sweep at -40 C and the corner's supply against the direction of the range | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| Steps of the 64-code sweep at 125 C and the corner's supply against the direction of the range | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| Worst step of the code sweeps at -40 and 125 C against its 27 C size times T/T27 in kelvin: the trim steps are PTAT | at most 25 | 15.457 | % | ss_cold | 14.946 | 15.457 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| Largest drop across a steering switch into E1 at code 63, -40 C and the corner's supply | at most 50 | 14.759 | mV | ss_cold | 3.153 | 14.759 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| Drift at code 31, below the MSB's turn, box method from -40 to 125 C against its own 27 C value | at most 12 | 3.9756 | ppm/C | ss_cold | 1.7349 | 3.9756 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| Drift at code 32, the MSB alone into E1, box method from -40 to 125 C against its own 27 C value | at most 12 | 6.5312 | ppm/C | ss_cold | 1.4193 | 6.5312 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| Supply current with PD high, mean over the last 100 us of a 1 ms hold, worst of codes 0, 31 and 63 | at most 1 | 0.8016 | nA | tt temp=27 | 0.8016 | 0.8016 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
+| Supply current with PD high at every corner and temperature, printed so that a current path shows; the budget is set at tt and 27 C only | no limit | 0.6964 | nA | tt temp=-40 | 0.6277 | 146.1 | measured on the schematic (stretch) | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
+| Wake-up after 1 ms of PD high, supply up: VREF within 1% of its settled value from PD's fall, codes 0, 31 and 63 | at most 50 | 34.07 | us | ss_cold temp=125 | 16.24 | 34.07 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
+| Recovery from a 1 us PD pulse while running: VREF within 1% from PD's fall, code 31 | at most 50 | 28.4 | us | ss_cold temp=125 | 14.77 | 28.4 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
+| Wake-up with PD held high through the 10 us supply ramp and released at 20 us: VREF within 1% from PD's fall, code 31 | at most 50 | 32.12 | us | ss_cold temp=125 | 16.68 | 32.12 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
+| Highest VREF after PD falls, every wake-up case, against the start-up's peak budget | at most 0.83 | 0.7871 | V | ss_cold temp=125 | 0.776 | 0.7871 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |

@@ -50,7 +50,7 @@ From the trim bench's 20 samples at tt (extracted core), with the first op-amp (
 
 The trim bench drifts each sample at the model's code, the code the trim procedure sets from one 27 C measurement at code 31. Over its 20 samples at tt (extracted core, `signoff sim -j 2 signoff/loubri.toml trim --corner tt --samples 20`) the drifts are 0.7 to 24.5 ppm/C, mean 12.4, sigma 7.6, so mean plus 3 sigma is 35.1 ppm/C against the 30 of the drift_mismatch_3sigma row. Every sample is within 30 (sample 14 worst, 24.5). The untrimmed sigma is 3.42 mV (0.46%). The model's code misses the sweep's by one code in 1 of 20.
 
-Those figures are from the op-amp before its start-up change. On the present op-amp (tail of 12 units, Cc 11.6 pF, Cout 14 pF), the CI run named in the README gives 1.5 to 35.9 ppm/C over 20 samples, mean plus 3 sigma 44.6, two samples over 30. The samples are a new draw (any added instance moves every later draw), and the budget bench on this op-amp (`signoff sim signoff/loubri.toml drift_budget --corner tt --samples 0`) gives the same picture as the table below: a slope sigma of 18.4 ppm/C, the pair halves at 4.8 and the load sides at 2.9 ppm/C each, mean plus 3 sigma 49.0 predicted.
+Those figures are from the op-amp before its start-up change. On the present op-amp (tail of 12 units, Cc 11.6 pF, Cout 14 pF), the CI run named in the README gives 1.4 to 35.9 ppm/C over 20 samples, mean plus 3 sigma 44.7, two samples over 30. The samples are a new draw (any added instance moves every later draw), and the budget bench on this op-amp (`signoff sim signoff/loubri.toml drift_budget --corner tt --samples 0`) gives the same picture as the table below: a slope sigma of 18.4 ppm/C, the pair halves at 4.8 and the load sides at 2.9 ppm/C each, mean plus 3 sigma 49.0 predicted.
 
 A sample's drift follows its untrimmed error only loosely. Over these 20 samples the end-to-end slope is -17.5 ppm/C a 1% of untrimmed error, with 10.8 ppm/C of sigma left over that the untrimmed error does not explain. The budget below finds that part.
 
