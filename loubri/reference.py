@@ -278,14 +278,8 @@ def drift_at_trim(run, vdd, step=T_STEP):
     """The 27 C trim and the drift at its code: (figures, start point, 27 C nodes, codes, sweep)."""
     code, start, nodes, codes, sweep = trim(run, vdd)
     v_trim = float(sweep["vref"][code])
-    temps, data = temperature_sweep(run, vdd, code, nodes, step)
-    ratio = mirror_ratio(data)
-    figures = {
-        "code": code,
-        "vref_error_pct": (v_trim - TARGET_V) / TARGET_V * 100,
-        "drift_ppm_per_c": measure.box_drift_ppm_per_c(temps, data["vref"], v_trim, T_LO, T_HI),
-        "mirror_ratio_change_pct": (ratio.max() - ratio.min()) / ratio.mean() * 100,
-    }
+    figures = {"code": code, "vref_error_pct": (v_trim - TARGET_V) / TARGET_V * 100}
+    figures.update(drift_at_code(run, vdd, code, v_trim, nodes, step))
     return figures, start, nodes, codes, sweep
 
 
