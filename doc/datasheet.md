@@ -26,7 +26,7 @@ Every figure below names the run that made it and whether it comes from the mode
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground |
 | TRIM0 to TRIM5 | input | static trim code, TRIM5 the MSB; CMOS levels of the VDD domain, each into one inverter; nominal code 31 |
-| PD | input | power-down, high: everything off, VREF falls to 0 V; a CMOS level of the VDD domain into one inverter; must not float (tie it to VSS where unused) |
+| PD | input | power-down, high: everything off, VREF falls to 0 V; a static CMOS level of the VDD domain into the gates of two inverters and the power-down switches; must not float (tie it to VSS where unused) |
 | VREF | output | 0.75 V after trim, 14 pF on chip, source resistance about 212 kohm; for a high-impedance input only |
 
 ## Electrical characteristics
@@ -103,7 +103,7 @@ model/loubri.va is the Verilog-A model, compiled by `make model` with OpenVAF fo
 - VREF load. VREF is the output resistor (21 units, about 212 kohm) with 14 pF across it; a DC load of 1 Mohm lowers it by about 17%. Drive a high-impedance input only, such as the follow-on buffer's (0.5 pF in the benches).
 - Cout. The 14 pF is on chip (cap_mim_m3_1, 84 um x 84 um); it sets the output pole near 53 kHz and the rejection at 100 kHz. It is no larger because its Rout*Cout tail is most of the start-up time. Nothing is needed outside.
 - Start-up. A PTAT detector in the macro pulls GATE down and sinks a bias unit from B until the loop's PTAT voltage is there; a supply ramp of 10 us settles as in the table.
-- Power-down. PD high pulls GATE to VDD (every mirror, bias and DAC unit off), pulls the op-amp's bias to VSS, opens the clamp's GATE pull-down, cuts the start-up cell's bias string and the trim cell's inverter supply; VREF discharges through Rout. When PD falls the start-up cell sees no PTAT voltage and starts the core as on a supply ramp; the op-amp's clamp pull-down waits about 5 us for the op-amp's bias, so VREF does not overshoot. PD may be held high through the supply ramp. The current with PD high is leakage: under 1 nA at tt and 27 C, but the core's lvt mirror units at VGS = 0 carry tens of nA when hot (table).
+- Power-down. PD high pulls GATE to VDD (every mirror, bias and DAC unit off), pulls the op-amp's bias to VSS, opens the clamp's GATE pull-down, cuts the start-up cell's bias string and the trim cell's inverter supply; VREF discharges through Rout. When PD falls the start-up cell sees no PTAT voltage and starts the core as on a supply ramp; the op-amp's clamp pull-down waits about 5 us for the op-amp's bias, so VREF stays under 0.79 V on a wake-up (table). PD may be held high through the supply ramp. The current with PD high is leakage: under 1 nA at tt and 27 C, but the core's lvt mirror units at VGS = 0 carry tens of nA when hot (table).
 - TRIM pins. Static levels of the VDD domain; each pin drives one minimum inverter, so a pin must not float. The code acts as long as it is applied; the settling after a code change was not simulated.
 - Logic. The macro has no logic (the static pins drive inverters), so no digital flow, logic bench or logic fault applies.
 

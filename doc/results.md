@@ -5,7 +5,7 @@ The netlist column says which cells each bench simulated extracted from the draw
 
 ## loubri_core
 
-`signoff run signoff/loubri_core.toml`, 2026-12-25 21:44 UTC: SIGNOFF PASS.
+`signoff run signoff/loubri_core.toml`, 2026-12-25 22:33 UTC: SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -13,7 +13,7 @@ The netlist column says which cells each bench simulated extracted from the draw
 
 ## loubri
 
-`signoff run signoff/loubri.toml`, 2026-12-25 22:14 UTC: SIGNOFF OPEN.
+`signoff run signoff/loubri.toml`, 2026-12-25 22:59 UTC: SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
