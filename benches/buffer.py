@@ -48,11 +48,72 @@ def ac():
     print(f"psrr_100k_db = {min(hf):.4g}")
 
 
+# KICK BENCH
+KICKS = (20e-6, 30e-6, 40e-6)
+KICK_TOL = 1e-4
+
+
+def kick():
+    worst = []
+    for load in LOADS:
+        t, data = ngspice.read_wrdata(path(f"kick_{load}.txt"), ["out"])
+        times = buffer.kick_recovery(t, data["out"], KICKS, lead=1e-6, tol=KICK_TOL)
+        dip = min(float(np.min(data["out"][(t >= k) & (t < k + 1e-6)])) for k in KICKS)
+        print(f"kick_{load}p_us = {max(times) * 1e6:.4g}")
+        print(f"kick_dip_{load}p_mv = {(0.75 - dip) * 1e3:.4g}")
+        worst.append(max(times))
+    print(f"kick_us = {max(worst) * 1e6:.4g}")
+
+
+# START-UP BENCH
+# the settled value is the mean over the last stretch of the record
+SETTLED_SPAN = 20e-6
+
+
+def startup():
+    worst = []
+    for load in LOADS:
+        t, data = ngspice.read_wrdata(path(f"startup_{load}.txt"), ["out", "hold", "vref", "vdd"])
+        tail = t >= t[-1] - SETTLED_SPAN
+        final = float(np.mean(data["out"][tail]))
+        if not 0.7 < final < 0.8:
+            raise SystemExit(f"{load} pF: VREFBUF settles at {final!r} V, not near 0.75 V")
+        settle = measure.settle_time(t, data["out"], final, tol=0.01, t_start=float(t[0])) + float(t[0])
+        # the hold ends when HOLD falls through half the supply
+        level = float(np.mean(data["vdd"][tail])) / 2
+        release = buffer.crossing(t, data["hold"], level, rising=False, after=10e-6)
+        after = measure.settle_time(t, data["out"], final, tol=1e-4, t_start=release)
+        print(f"settle_{load}p_us = {settle * 1e6:.4g}")
+        print(f"release_{load}p_us = {release * 1e6:.4g}")
+        print(f"settle_fine_{load}p_us = {after * 1e6:.4g}")
+        worst.append(settle)
+    print(f"settle_us = {max(worst) * 1e6:.4g}")
+
+
+# NOISE BENCH
+def noise():
+    for state, high in (("run", False), ("hold", True)):
+        _, data = ngspice.read_wrdata(path(f"state_{state}.txt"), [f"hold_{state}", f"vdd_{state}"])
+        hold, vdd = data[f"hold_{state}"][0], data[f"vdd_{state}"][0]
+        if (hold > vdd / 2) != high:
+            raise SystemExit(f"{state} state: HOLD at {hold:.3g} V with VDD at {vdd:.3g} V")
+    freq, own = ngspice.read_wrdata(path("noise_own.txt"), ["n"])
+    freq_t, transfer = ngspice.read_wrdata(path("transfer.txt"), ["h"], complex_values=True)
+    gain = np.interp(np.log10(freq), np.log10(freq_t.real), np.abs(transfer["h"]))
+    core = buffer.core_noise_density(freq) * gain
+    total = np.sqrt(own["n"] ** 2 + core**2)
+    for name, density in (("own", own["n"]), ("total", total)):
+        print(f"noise_{name}_10_100k_uv = {buffer.integrate_rms(freq, density, 10, 100e3) * 1e6:.4g}")
+        print(f"noise_{name}_1k_100k_uv = {buffer.integrate_rms(freq, density, 1e3, 100e3) * 1e6:.4g}")
+    _, current = ngspice.read_wrdata(path("input.txt"), ["i"], complex_values=True)
+    print(f"input_cap_pf = {abs(current['i'][0].imag) / (2 * np.pi * 10e3) * 1e12:.4g}")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["ac"])
+    parser.add_argument("bench", choices=["ac", "kick", "startup", "noise"])
     args = parser.parse_args()
-    {"ac": ac}[args.bench]()
+    {"ac": ac, "kick": kick, "startup": startup, "noise": noise}[args.bench]()
 
 
 if __name__ == "__main__":

@@ -38,18 +38,19 @@ XBGP GATE PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 
 * MBUF
 * twelve units into the buffer's IB, on 40 resistor units (480 / 12, the drop of every group)
-XMBUF1 IB GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMBUF2 IB GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMBUF3 IB GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMBUF4 IB GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMBUF5 IB GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMBUF6 IB GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMBUF7 IB GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMBUF8 IB GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMBUF9 IB GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMBUF10 IB GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMBUF11 IB GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMBUF12 IB GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Vib reads their current
+XMBUF1 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBUF2 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBUF3 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBUF4 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBUF5 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBUF6 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBUF7 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBUF8 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBUF9 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBUF10 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBUF11 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBUF12 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMBUFR1 VDD sbuf1 0 sky130_fd_pr__res_high_po w=1 l=30
 XMBUFR2 sbuf1 sbuf2 0 sky130_fd_pr__res_high_po w=1 l=30
 XMBUFR3 sbuf2 sbuf3 0 sky130_fd_pr__res_high_po w=1 l=30
@@ -90,6 +91,8 @@ XMBUFR37 sbuf36 sbuf37 0 sky130_fd_pr__res_high_po w=1 l=30
 XMBUFR38 sbuf37 sbuf38 0 sky130_fd_pr__res_high_po w=1 l=30
 XMBUFR39 sbuf38 sbuf39 0 sky130_fd_pr__res_high_po w=1 l=30
 XMBUFR40 sbuf39 SBUF 0 sky130_fd_pr__res_high_po w=1 l=30
+
+Vib IBM IB 0
 
 * MIRROR UNITS, eight
 .subckt loubri_buffer_bench_p8 D G S B

@@ -46,7 +46,7 @@ XMQ4 X VPC S4 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=4 nf=2 ad=2.9 as=2.9 pd=21.
 * native, W/L 20/0.9 (its longest): VGS near zero, so X leaves room for the cascoded load at 1.62 V
 XMF FD X OUT VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.9 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * native cascode on its drain: the follower's own gm/gds (about 36 dB) would pass VDD at 100 kHz
-XMK VDD VF FD VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.9 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMK VK VF FD VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.9 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * its gate one lvt VGS above OUT, from a quarter unit: 0.3 to 0.5 V across the follower
 XMPF VF PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDF VF VF OUT VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -63,7 +63,7 @@ XMS9 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58
 XMS10 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * COMPENSATION
-* dominant pole at X, to VSS: X stays still when VDD moves
+* dominant pole at X, about 20 pF to VSS: X stays still when VDD moves
 XCX XZ VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * zero near the follower's pole at 100 pF: phase margin
 XRZ1 X XZ1 VSS sky130_fd_pr__res_high_po w=1 l=30
@@ -80,6 +80,8 @@ XOFF1 IB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.12
 XOFF2 X PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOFF3 PB PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOFF5 VPC PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the natives conduct at zero VGS: a series switch opens their drain
+XOFF6 VK PD VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * VREFBUF to VSS
 XOFF4 OUT PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -80,3 +80,36 @@ def kick_recovery(t, v, kicks, lead, tol):
             raise MeasurementError(f"no record after the kick at {kick:g}")
         times.append(measure.settle_time(t[window], v[window], final, tol=tol, t_start=float(t[window][0])) + float(t[window][0]) - kick)
     return times
+
+
+# NOISE
+# the core's output noise, from its noise bench at tt and 27 C: a white floor of 0.7 uV/rtHz
+# over a 1/f part that crosses it near 2.1 kHz (10.1 uV/rtHz at 10 Hz, 1.23 at 1 kHz)
+CORE_WHITE = 0.7e-6
+CORE_CORNER_HZ = 2088.0
+
+
+def core_noise_density(freq):
+    """The core's noise density in V/rtHz, before its Rout and Cout."""
+    freq = measure._vector("freq", freq, 1)
+    if np.any(freq <= 0):
+        raise MeasurementError("frequencies must be positive")
+    return CORE_WHITE * np.sqrt(1 + CORE_CORNER_HZ / freq)
+
+
+def integrate_rms(freq, density, f_lo, f_hi):
+    """RMS of a density in V/rtHz from f_lo to f_hi, trapezoids on the power; both ends inside."""
+    freq, density = measure._pair("freq", freq, "density", density, 2)
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasurementError("frequencies must be positive and increasing")
+    if np.any(density < 0):
+        raise MeasurementError("a density is negative")
+    f_lo = measure._scalar("f_lo", f_lo)
+    f_hi = measure._scalar("f_hi", f_hi)
+    if not f_lo < f_hi:
+        raise MeasurementError(f"f_lo {f_lo:g} not below f_hi {f_hi:g}")
+    if f_lo < freq[0] * (1 - 1e-9) or f_hi > freq[-1] * (1 + 1e-9):
+        raise MeasurementError(f"band [{f_lo:g}, {f_hi:g}] outside the record [{freq[0]:g}, {freq[-1]:g}]")
+    grid = np.unique(np.concatenate([[f_lo, f_hi], freq[(freq > f_lo) & (freq < f_hi)]]))
+    power = np.interp(np.log10(grid), np.log10(freq), density**2)
+    return float(np.sqrt(np.sum(np.diff(grid) * (power[1:] + power[:-1]) / 2)))
