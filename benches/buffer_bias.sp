@@ -21,7 +21,7 @@ XBGR9 bgs8 bgs9 0 sky130_fd_pr__res_high_po w=1 l=30
 XBGR10 bgs9 BGS 0 sky130_fd_pr__res_high_po w=1 l=30
 * the line's current, 48 units' worth: a degenerated kit NMOS from a fixed gate,
 * so that the current stays put when VDD moves, as the core's loop holds IM
-VBG BGG 0 1.1
+VBG BGG 0 1.13
 XBGI GATE BGG BGI 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBGL1 BGI bgf1 0 sky130_fd_pr__res_high_po w=1 l=30
 XBGL2 bgf1 bgf2 0 sky130_fd_pr__res_high_po w=1 l=30
@@ -37,7 +37,7 @@ XBGN BGF PDB 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 
 XBGP GATE PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MBUF
-* twelve units into the buffer's IB, on 40 resistor units (480 / 12, the drop of every group)
+* ten units into the buffer's IB, on 48 resistor units, as MBIAS
 * Vib reads their current
 XMBUF1 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMBUF2 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -49,8 +49,7 @@ XMBUF7 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=
 XMBUF8 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMBUF9 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMBUF10 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMBUF11 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMBUF12 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 XMBUFR1 VDD sbuf1 0 sky130_fd_pr__res_high_po w=1 l=30
 XMBUFR2 sbuf1 sbuf2 0 sky130_fd_pr__res_high_po w=1 l=30
 XMBUFR3 sbuf2 sbuf3 0 sky130_fd_pr__res_high_po w=1 l=30
@@ -90,8 +89,15 @@ XMBUFR36 sbuf35 sbuf36 0 sky130_fd_pr__res_high_po w=1 l=30
 XMBUFR37 sbuf36 sbuf37 0 sky130_fd_pr__res_high_po w=1 l=30
 XMBUFR38 sbuf37 sbuf38 0 sky130_fd_pr__res_high_po w=1 l=30
 XMBUFR39 sbuf38 sbuf39 0 sky130_fd_pr__res_high_po w=1 l=30
-XMBUFR40 sbuf39 SBUF 0 sky130_fd_pr__res_high_po w=1 l=30
-
+XMBUFR40 sbuf39 sbuf40 0 sky130_fd_pr__res_high_po w=1 l=30
+XMBUFR41 sbuf40 sbuf41 0 sky130_fd_pr__res_high_po w=1 l=30
+XMBUFR42 sbuf41 sbuf42 0 sky130_fd_pr__res_high_po w=1 l=30
+XMBUFR43 sbuf42 sbuf43 0 sky130_fd_pr__res_high_po w=1 l=30
+XMBUFR44 sbuf43 sbuf44 0 sky130_fd_pr__res_high_po w=1 l=30
+XMBUFR45 sbuf44 sbuf45 0 sky130_fd_pr__res_high_po w=1 l=30
+XMBUFR46 sbuf45 sbuf46 0 sky130_fd_pr__res_high_po w=1 l=30
+XMBUFR47 sbuf46 sbuf47 0 sky130_fd_pr__res_high_po w=1 l=30
+XMBUFR48 sbuf47 SBUF 0 sky130_fd_pr__res_high_po w=1 l=30
 Vib IBM IB 0
 
 * MIRROR UNITS, eight

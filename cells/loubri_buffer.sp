@@ -1,7 +1,7 @@
 .subckt loubri_buffer VDD VSS INP INN OUT IB PD
 
 * BIAS
-* diode, two units of W/L 4/8: IB from the core's MBUF units, about 0.92 uA at tt
+* diode, two units of W/L 4/8: IB from the core's MBUF units, about 0.77 uA at tt
 XMD1 IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD2 IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * tail, four units, 2 IB
@@ -11,12 +11,12 @@ XMT3 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.5
 XMT4 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CASCODE BIAS
-* a quarter unit into a PMOS diode, copied into a stack on TAIL:
+* a quarter unit into a PMOS diode, twice that into a stack on TAIL:
 * VC sits one strong-inversion VGS above TAIL, so the pair's VDS tracks its own VGS
 XMNB PB IB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPC VC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* W/L 1/50: strong inversion at 0.1 uA
+XMPC VC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W/L 1/50: strong inversion at 0.17 uA; the pair's VDS 0.2 to 0.3 V
 XMA VC VC TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * PMOS cascode gate: a quarter unit into a strong-inversion diode, about 0.75 V below VDD
 XMNP VPC IB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -43,14 +43,14 @@ XMQ4 X VPC S4 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=4 nf=2 ad=2.9 as=2.9 pd=21.
 
 * OUTPUT STAGE
 * NMOS source follower, drain on VDD: VREFBUF does not follow the supply
-* native, W/L 20/0.9 (its longest): VGS near zero, so X leaves room for the cascoded load at 1.62 V
+* native, W/L 20/0.9 (its longest L), weak inversion: VGS near zero, room for the cascoded load at 1.62 V
 XMF FD X OUT VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.9 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-* native cascode on its drain: the follower's own gm/gds (about 36 dB) would pass VDD at 100 kHz
+* native cascode on its drain: the follower's own gm/gds passed VDD at 100 kHz (about 30 dB)
 XMK VK VF FD VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.9 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * its gate one lvt VGS above OUT, from a quarter unit: 0.3 to 0.5 V across the follower
 XMPF VF PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDF VF VF OUT VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* sink, ten units, 5 IB
+* sink, thirteen units, 6.5 IB: the follower's gm sets the pole at 100 pF
 XMS1 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS2 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS3 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -61,15 +61,23 @@ XMS7 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58
 XMS8 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS9 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS10 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS11 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS12 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS13 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * COMPENSATION
-* dominant pole at X, about 20 pF to VSS: X stays still when VDD moves
-XCX XZ VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-* zero near the follower's pole at 100 pF: phase margin
+* dominant pole at X, about 11 pF to VSS: X stays still when VDD moves
+XCX XZ VSS sky130_fd_pr__cap_mim_m3_1 w=74 l=74
+* nine units, about 91 kohm: zero near 160 kHz, phase margin at 100 pF, kick settling
 XRZ1 X XZ1 VSS sky130_fd_pr__res_high_po w=1 l=30
 XRZ2 XZ1 XZ2 VSS sky130_fd_pr__res_high_po w=1 l=30
 XRZ3 XZ2 XZ3 VSS sky130_fd_pr__res_high_po w=1 l=30
-XRZ4 XZ3 XZ VSS sky130_fd_pr__res_high_po w=1 l=30
+XRZ4 XZ3 XZ4 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRZ5 XZ4 XZ5 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRZ6 XZ5 XZ6 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRZ7 XZ6 XZ7 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRZ8 XZ7 XZ8 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRZ9 XZ8 XZ VSS sky130_fd_pr__res_high_po w=1 l=30
 
 * POWER-DOWN
 XPN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
