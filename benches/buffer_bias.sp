@@ -1,13 +1,13 @@
 * BUFFER BIAS
-* a GATE line like the core's: 48 units on 10 resistor units from VDD, diode-connected,
-* about 77 nA a unit at tt
-* PDB low (PD high) pulls GATE to VDD and opens the resistor's foot, as the core does in power-down
-XBG1 GATE GATE BGS VDD loubri_buffer_bench_p8
-XBG2 GATE GATE BGS VDD loubri_buffer_bench_p8
-XBG3 GATE GATE BGS VDD loubri_buffer_bench_p8
-XBG4 GATE GATE BGS VDD loubri_buffer_bench_p8
-XBG5 GATE GATE BGS VDD loubri_buffer_bench_p8
-XBG6 GATE GATE BGS VDD loubri_buffer_bench_p8
+* the core's output group: 48 units on 10 resistor units from VDD into Rout, 21 resistor units,
+* with GATE set by an ideal amplifier so that the group's drain sits at 0.75 V: the core's IM = VREF / Rout,
+* about 74 nA a unit at tt, with the kit's resistor corners; PDB low (PD high) puts GATE at VDD
+XBG1 BGI GATE BGS VDD loubri_buffer_bench_p8
+XBG2 BGI GATE BGS VDD loubri_buffer_bench_p8
+XBG3 BGI GATE BGS VDD loubri_buffer_bench_p8
+XBG4 BGI GATE BGS VDD loubri_buffer_bench_p8
+XBG5 BGI GATE BGS VDD loubri_buffer_bench_p8
+XBG6 BGI GATE BGS VDD loubri_buffer_bench_p8
 * degeneration, 10 units
 XBGR1 VDD bgs1 0 sky130_fd_pr__res_high_po w=1 l=30
 XBGR2 bgs1 bgs2 0 sky130_fd_pr__res_high_po w=1 l=30
@@ -19,26 +19,34 @@ XBGR7 bgs6 bgs7 0 sky130_fd_pr__res_high_po w=1 l=30
 XBGR8 bgs7 bgs8 0 sky130_fd_pr__res_high_po w=1 l=30
 XBGR9 bgs8 bgs9 0 sky130_fd_pr__res_high_po w=1 l=30
 XBGR10 bgs9 BGS 0 sky130_fd_pr__res_high_po w=1 l=30
-* the line's current, 48 units' worth: a degenerated kit NMOS from a fixed gate,
-* so that the current stays put when VDD moves, as the core's loop holds IM
-VBG BGG 0 1.13
-XBGI GATE BGG BGI 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBGL1 BGI bgf1 0 sky130_fd_pr__res_high_po w=1 l=30
-XBGL2 bgf1 bgf2 0 sky130_fd_pr__res_high_po w=1 l=30
-XBGL3 bgf2 bgf3 0 sky130_fd_pr__res_high_po w=1 l=30
-XBGL4 bgf3 bgf4 0 sky130_fd_pr__res_high_po w=1 l=30
-XBGL5 bgf4 bgf5 0 sky130_fd_pr__res_high_po w=1 l=30
-XBGL6 bgf5 bgf6 0 sky130_fd_pr__res_high_po w=1 l=30
-XBGL7 bgf6 bgf7 0 sky130_fd_pr__res_high_po w=1 l=30
-XBGL8 bgf7 bgf8 0 sky130_fd_pr__res_high_po w=1 l=30
-XBGL9 bgf8 bgf9 0 sky130_fd_pr__res_high_po w=1 l=30
-XBGL10 bgf9 BGF 0 sky130_fd_pr__res_high_po w=1 l=30
-XBGN BGF PDB 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBGP GATE PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Rout, 21 units
+XBGL1 BGI bgo1 0 sky130_fd_pr__res_high_po w=1 l=30
+XBGL2 bgo1 bgo2 0 sky130_fd_pr__res_high_po w=1 l=30
+XBGL3 bgo2 bgo3 0 sky130_fd_pr__res_high_po w=1 l=30
+XBGL4 bgo3 bgo4 0 sky130_fd_pr__res_high_po w=1 l=30
+XBGL5 bgo4 bgo5 0 sky130_fd_pr__res_high_po w=1 l=30
+XBGL6 bgo5 bgo6 0 sky130_fd_pr__res_high_po w=1 l=30
+XBGL7 bgo6 bgo7 0 sky130_fd_pr__res_high_po w=1 l=30
+XBGL8 bgo7 bgo8 0 sky130_fd_pr__res_high_po w=1 l=30
+XBGL9 bgo8 bgo9 0 sky130_fd_pr__res_high_po w=1 l=30
+XBGL10 bgo9 bgo10 0 sky130_fd_pr__res_high_po w=1 l=30
+XBGL11 bgo10 bgo11 0 sky130_fd_pr__res_high_po w=1 l=30
+XBGL12 bgo11 bgo12 0 sky130_fd_pr__res_high_po w=1 l=30
+XBGL13 bgo12 bgo13 0 sky130_fd_pr__res_high_po w=1 l=30
+XBGL14 bgo13 bgo14 0 sky130_fd_pr__res_high_po w=1 l=30
+XBGL15 bgo14 bgo15 0 sky130_fd_pr__res_high_po w=1 l=30
+XBGL16 bgo15 bgo16 0 sky130_fd_pr__res_high_po w=1 l=30
+XBGL17 bgo16 bgo17 0 sky130_fd_pr__res_high_po w=1 l=30
+XBGL18 bgo17 bgo18 0 sky130_fd_pr__res_high_po w=1 l=30
+XBGL19 bgo18 bgo19 0 sky130_fd_pr__res_high_po w=1 l=30
+XBGL20 bgo19 bgo20 0 sky130_fd_pr__res_high_po w=1 l=30
+XBGL21 bgo20 0 0 sky130_fd_pr__res_high_po w=1 l=30
+* gain 100 on GATE, Cout on the drain: one pole, crossover near 5 MHz
+Bbg GATE 0 V = v(PDB) > 0.5 * v(VDD) ? max(0, min(v(VDD), 100 * (v(BGI) - 0.75))) : v(VDD)
+Cbg BGI 0 14p
 
 * MBUF
 * ten units into the buffer's IB, on 48 resistor units, as MBIAS
-* Vib reads their current
 XMBUF1 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMBUF2 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMBUF3 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -49,7 +57,6 @@ XMBUF7 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=
 XMBUF8 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMBUF9 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMBUF10 IBM GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
 XMBUFR1 VDD sbuf1 0 sky130_fd_pr__res_high_po w=1 l=30
 XMBUFR2 sbuf1 sbuf2 0 sky130_fd_pr__res_high_po w=1 l=30
 XMBUFR3 sbuf2 sbuf3 0 sky130_fd_pr__res_high_po w=1 l=30
@@ -98,6 +105,7 @@ XMBUFR45 sbuf44 sbuf45 0 sky130_fd_pr__res_high_po w=1 l=30
 XMBUFR46 sbuf45 sbuf46 0 sky130_fd_pr__res_high_po w=1 l=30
 XMBUFR47 sbuf46 sbuf47 0 sky130_fd_pr__res_high_po w=1 l=30
 XMBUFR48 sbuf47 SBUF 0 sky130_fd_pr__res_high_po w=1 l=30
+* Vib reads their current
 Vib IBM IB 0
 
 * MIRROR UNITS, eight

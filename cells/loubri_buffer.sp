@@ -4,11 +4,13 @@
 * diode, two units of W/L 4/8: IB from the core's MBUF units, about 0.77 uA at tt
 XMD1 IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD2 IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail, four units, 2 IB
+* tail, six units, 3 IB: the pair's thermal noise at VREFBUF
 XMT1 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT2 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT3 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT4 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT5 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT6 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CASCODE BIAS
 * a quarter unit into a PMOS diode, twice that into a stack on TAIL:
@@ -18,9 +20,10 @@ XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2
 XMPC VC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * W/L 1/50: strong inversion at 0.17 uA; the pair's VDS 0.2 to 0.3 V
 XMA VC VC TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* PMOS cascode gate: a quarter unit into a strong-inversion diode, about 0.75 V below VDD
+* PMOS cascode gate: a quarter unit into a strong-inversion diode, about 0.85 V below VDD
+* L=20u: the loads' VSD well above their VDSAT, so their Early effect leaves no offset drift
 XMNP VPC IB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPP VPC VPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPP VPC VPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * INPUT PAIR
 * W/L 40/20, 800 um2 a side: offset against the input capacitance on VREF
@@ -33,11 +36,14 @@ XMC1 D1 VC C1 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=4 nf=2 ad=2.9 as=2.9 pd=21.
 XMC2 X VC C2 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=4 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * LOAD
-* W/L 20/20, 400 um2 a side: offset
+* two W/L 10/20 in series a side, 400 um2, strong inversion: its gm, and so its share of the offset, stays low,
+* and its VSG keeps the cascode saturated when hot
 * gates on the cascode's drain (wide swing): both loads at the same VSD, whatever X does
-XM3 S3 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=20 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XM4 S4 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=20 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-* cascodes: gain, supply rejection and no systematic offset from X's level
+XM3A L3 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM3B S3 D1 L3 VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM4A L4 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM4B S4 D1 L4 VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* cascodes: gain and supply rejection
 XMQ3 D1 VPC S3 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=4 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XMQ4 X VPC S4 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=4 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
@@ -66,9 +72,9 @@ XMS12 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.5
 XMS13 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * COMPENSATION
-* dominant pole at X, about 11 pF to VSS: X stays still when VDD moves
-XCX XZ VSS sky130_fd_pr__cap_mim_m3_1 w=74 l=74
-* nine units, about 91 kohm: zero near 160 kHz, phase margin at 100 pF, kick settling
+* dominant pole at X, about 17 pF to VSS: X stays still when VDD moves
+XCX XZ VSS sky130_fd_pr__cap_mim_m3_1 w=92 l=92
+* eleven units, about 111 kohm: zero near 80 kHz, phase margin at 100 pF, kick settling
 XRZ1 X XZ1 VSS sky130_fd_pr__res_high_po w=1 l=30
 XRZ2 XZ1 XZ2 VSS sky130_fd_pr__res_high_po w=1 l=30
 XRZ3 XZ2 XZ3 VSS sky130_fd_pr__res_high_po w=1 l=30
@@ -77,21 +83,23 @@ XRZ5 XZ4 XZ5 VSS sky130_fd_pr__res_high_po w=1 l=30
 XRZ6 XZ5 XZ6 VSS sky130_fd_pr__res_high_po w=1 l=30
 XRZ7 XZ6 XZ7 VSS sky130_fd_pr__res_high_po w=1 l=30
 XRZ8 XZ7 XZ8 VSS sky130_fd_pr__res_high_po w=1 l=30
-XRZ9 XZ8 XZ VSS sky130_fd_pr__res_high_po w=1 l=30
+XRZ9 XZ8 XZ9 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRZ10 XZ9 XZ10 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRZ11 XZ10 XZ VSS sky130_fd_pr__res_high_po w=1 l=30
 
 * POWER-DOWN
-XPN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * bias and X to VSS, PB and VPC to VDD: every branch off
-XOFF1 IB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFF1 IB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * L=8u: its leakage from X is an offset when hot
 XOFF2 X PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XOFF3 PB PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XOFF5 VPC PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* the natives conduct at zero VGS: a series switch opens their drain
-XOFF6 VK PD VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOFF3 PB PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFF5 VPC PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the natives conduct at zero VGS: a series switch opens their drain; L=2u: its leakage when hot
+XOFF6 VK PD VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * VREFBUF to VSS
-XOFF4 OUT PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFF4 OUT PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * WIRES
 CW1 X VSS 5f
