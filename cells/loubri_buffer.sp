@@ -4,13 +4,11 @@
 * diode, two units of W/L 4/8: IB from the core's MBUF units, about 0.77 uA at tt
 XMD1 IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD2 IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail, six units, 3 IB: the pair's thermal noise at VREFBUF
+* tail, four units, 2 IB
 XMT1 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT2 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT3 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT4 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT5 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT6 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CASCODE BIAS
 * a quarter unit into a PMOS diode, twice that into a stack on TAIL:
@@ -72,9 +70,9 @@ XMS12 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.5
 XMS13 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * COMPENSATION
-* dominant pole at X, about 17 pF to VSS: X stays still when VDD moves
-XCX XZ VSS sky130_fd_pr__cap_mim_m3_1 w=92 l=92
-* eleven units, about 111 kohm: zero near 80 kHz, phase margin at 100 pF, kick settling
+* dominant pole at X, about 13.5 pF to VSS: X stays still when VDD moves
+XCX XZ VSS sky130_fd_pr__cap_mim_m3_1 w=82 l=82
+* nine units, about 91 kohm: zero near 130 kHz, phase margin at 100 pF, kick settling
 XRZ1 X XZ1 VSS sky130_fd_pr__res_high_po w=1 l=30
 XRZ2 XZ1 XZ2 VSS sky130_fd_pr__res_high_po w=1 l=30
 XRZ3 XZ2 XZ3 VSS sky130_fd_pr__res_high_po w=1 l=30
@@ -83,9 +81,7 @@ XRZ5 XZ4 XZ5 VSS sky130_fd_pr__res_high_po w=1 l=30
 XRZ6 XZ5 XZ6 VSS sky130_fd_pr__res_high_po w=1 l=30
 XRZ7 XZ6 XZ7 VSS sky130_fd_pr__res_high_po w=1 l=30
 XRZ8 XZ7 XZ8 VSS sky130_fd_pr__res_high_po w=1 l=30
-XRZ9 XZ8 XZ9 VSS sky130_fd_pr__res_high_po w=1 l=30
-XRZ10 XZ9 XZ10 VSS sky130_fd_pr__res_high_po w=1 l=30
-XRZ11 XZ10 XZ VSS sky130_fd_pr__res_high_po w=1 l=30
+XRZ9 XZ8 XZ VSS sky130_fd_pr__res_high_po w=1 l=30
 
 * POWER-DOWN
 XPN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
