@@ -68,14 +68,15 @@ def kick_recovery(t, v, kicks, lead, tol):
         raise MeasurementError(f"lead must be positive, got {lead}")
     if np.any(np.diff(kicks) <= 0):
         raise MeasurementError("kicks are not increasing")
-    ends = list(kicks[1:]) + [t[-1]]
+    # each window ends before the next kick, the last with the record
+    ends = list(kicks[1:]) + [np.inf]
     times = []
     for kick, end in zip(kicks, ends):
         before = (t >= kick - lead) & (t < kick)
         if not before.any():
             raise MeasurementError(f"no sample in the {lead:g} s before the kick at {kick:g}")
         final = float(np.mean(v[before]))
-        window = (t >= kick) & (t <= end)
+        window = (t >= kick) & (t < end)
         if window.sum() < 2:
             raise MeasurementError(f"no record after the kick at {kick:g}")
         times.append(measure.settle_time(t[window], v[window], final, tol=tol, t_start=float(t[window][0])) + float(t[window][0]) - kick)
