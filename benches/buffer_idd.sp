@@ -15,7 +15,7 @@ Vcore CORE 0 pwl(0 0 10u 0.05 13u 0.3 16u 0.6 20u 0.71 25u 0.74 32u 0.748 40u 0.
 Rout CORE VREF 212k
 Cout VREF 0 14p
 * DETECTOR
-* high with the supply, falls at 11 us and rests at 0.27 V: the timer ends near 60 us
+* high with the supply, falls at 11 us and rests at 0.27 V: the timer ends before 120 us at every corner
 Vs S 0 pwl(0 0 10u {vdd} 11u {vdd} 11.2u 0.27)
 
 XFILT VCELL 0 VREF S PD IB INB OUT loubri_filter

@@ -1,7 +1,7 @@
 .subckt loubri_buffer VDD VSS INP INN OUT IB PD
 
 * BIAS
-* diode, two units of W/L 4/8: IB from the core's MBUF units, about 0.77 uA at tt
+* diode, two units of W/L 4/8: IB from ten MBUF units in the core, about 0.74 uA at tt
 XMD1 IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD2 IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * tail, four units, 2 IB
@@ -16,9 +16,9 @@ XMT4 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.5
 XMNB PB IB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPC VC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* W/L 1/50: strong inversion at 0.17 uA; the pair's VDS 0.2 to 0.3 V
+* W/L 1/48: strong inversion at 0.17 uA; the pair's VDS 0.20 to 0.27 V
 XMA VC VC TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* PMOS cascode gate: a quarter unit into a strong-inversion diode, about 0.85 V below VDD
+* PMOS cascode gate: a quarter unit into a strong-inversion diode, 0.7 to 1.0 V below VDD
 * L=20u: the loads' VSD well above their VDSAT, so their Early effect leaves no offset drift
 XMNP VPC IB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPP VPC VPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -51,7 +51,7 @@ XMQ4 X VPC S4 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=4 nf=2 ad=2.9 as=2.9 pd=21.
 XMF FD X OUT VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.9 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * native cascode on its drain: the follower's own gm/gds passed VDD at 100 kHz (about 30 dB)
 XMK VK VF FD VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.9 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-* its gate one lvt VGS above OUT, from a quarter unit: 0.3 to 0.5 V across the follower
+* its gate one lvt VGS above OUT, from a quarter unit: 0.34 to 0.41 V across the follower
 XMPF VF PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDF VF VF OUT VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * sink, thirteen units, 6.5 IB: the follower's gm sets the pole at 100 pF

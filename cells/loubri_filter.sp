@@ -98,7 +98,7 @@ XS3P FN HOLD INB VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 
 
 * DETECTOR SCHMITT TRIGGER
 * S rests near 0.27 V with the core running, near 0.73 V in the first dip, near VDD with it off
-* standard NMOS against a weak PMOS stack: SQ low from about 0.5 V up, high again below about 0.4 V
+* standard NMOS against a weak PMOS stack: SQ falls above 0.59 to 0.73 V, rises below 0.34 to 0.48 V
 XSP1 SP1 S VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSP2 SQ S SP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSN2 SQ S SN1 VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -119,7 +119,7 @@ XRN2 RSTB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218
 XRP1 RP1 SS VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRP2 RSTB PD RP1 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XTR T RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* a tenth of a bias unit discharges CT: about 45 us from VDD to the trigger at tt
+* a tenth of a bias unit discharges CT: 53 us from VDD to the trigger at tt, 35 to 83 us over the corners
 XTS T NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCT T VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 * Schmitt trigger on T: TQ high once T has fallen

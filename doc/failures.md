@@ -176,5 +176,5 @@ Figures from the schematic of loubri_buffer and loubri_filter on their own bench
 
 ### Detector threshold and convergence from zero
 - Seen (throw-away deck, S swept): the first Schmitt trigger on S fell at 0.27 to 0.35 V and rose at 0.94 to 1.09 V, so S's rest at 0.27 V was marginal and its 0.73 V return never reset the timer.
-- Fix: weaker hysteresis: falls at 0.34 to 0.48 V, rises at 0.59 to 0.73 V over the three corners and -40 to 125 C; the 0.73 V return resets the timer with as little as 4 mV to spare (ff_hot, -40 C), and the timer is long enough either way (release 35 us or more after the first fall).
+- Fix: weaker hysteresis: falls at 0.34 to 0.48 V, rises at 0.59 to 0.73 V over the three corners and -40 to 125 C; the 0.73 V return resets the timer with as little as 4 mV to spare (ff_hot, -40 C), and the release comes 35.5 us or more after the last fall (ff_hot, -40 C).
 - A single L=20 um NMOS in its feedback failed the first time point of every transient from zero at ss, -40 C ("timestep too small"); two L=10 um in series pass.
