@@ -18,9 +18,9 @@ XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2
 XMPC VC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * W/L 1/48: strong inversion at 0.17 uA; the pair's VDS 0.20 to 0.27 V
 XMA VC VC TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* PMOS cascode gate: a quarter unit into a strong-inversion diode, 0.7 to 1.0 V below VDD
-* L=20u: the loads' VSD well above their VDSAT, so their Early effect leaves no offset drift
-XMNP VPC IB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PMOS cascode gate: half a unit into a strong-inversion diode, 0.9 to 1.15 V below VDD
+* the stacked loads get 0.36 to 0.52 V: at their edge they turned the levels of X and D1 into offset drift
+XMNP VPC IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPP VPC VPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * INPUT PAIR
