@@ -141,7 +141,7 @@ Figures from the schematic of loubri_buffer and loubri_filter on their own bench
 ### Follower's drain passed VDD at 100 kHz
 - Seen (buffer_ac, tt): 27.6 to 36.5 dB at 100 kHz with an lvt, a 3.3 V native and a 5 V native follower (W/L 20/0.9, 40/4, 40/8); 61 dB with the follower's drain on a clean supply in a throw-away deck.
 - Cause: the follower's own gm/gds (about 30 dB; the 3.3 V native stops at L=0.9 um) with a loop gain near 1 at 100 kHz.
-- Fix: a native cascode on the follower's drain, its gate one lvt VGS above VREFBUF: 45.8 to 55.7 dB at 100 kHz over the corners and temperatures.
+- Fix: a native cascode on the follower's drain, its gate one lvt VGS above VREFBUF: 46.4 to 56.9 dB at 100 kHz over the corners and temperatures.
 
 ### Bench bias that followed VDD
 - Seen (buffer_ac, tt): 27 to 29 dB at 100 kHz with the bench's first GATE line (a diode-connected group with 21 resistor units to VSS), whose current moved about 86% for 1 V of supply; a fixed-gate NMOS in its place gave 47 to 53 dB but 38% less current at ss_cold than at tt.
@@ -151,28 +151,30 @@ Figures from the schematic of loubri_buffer and loubri_filter on their own bench
 ### Supply current with PD high
 - Seen (buffer_idd, tt): 3.84 uA; then 1.8 nA at tt and 0.75 uA at ff_hot, 125 C.
 - Cause: the native follower and its cascode conduct at zero VGS, so pulling X and VREFBUF to VSS leaves a path; then the leakage of the minimum-length logic and PD switches when hot.
-- Fix: a PMOS switch (L=2 um) in series with the natives' drain, and L=1 um for every logic and PD device: 0.60 nA at tt, 27 C; 11 nA at tt, 28 nA at ff_hot, 125 C.
+- Fix: a PMOS switch (L=2 um) in series with the natives' drain, and L=1 um for every logic and PD device: 0.59 nA at tt, 27 C; 11 nA at tt, 28 nA at ff_hot, 125 C.
 
 ### Offset drift over its budget
 - Seen (buffer_offset): the first cascoded design changed by 55 to 91 uV from -40 to 125 C, against our 20 uV.
 - Tried: PMOS cascode gate 0.1 V lower (diode L=12 to 20 um, the loads' VSD off their edge): 29 to 32 uV at tt and ss_cold, 49 uV at ff_hot; a stacked diode for that gate: the PMOS cascode left saturation at 125 C (0.03 V across it at ff_hot). NMOS cascodes at L=8 um in place of 4: no change; PMOS cascodes at L=8: 72 uV; X's PD switch removed: no change; six tail units in place of four: 82 to 102 uV.
-- Kept: four tail units and stacked loads (for the offset sigma, below): 46 uV (ss_cold), 59 uV (tt) and 75 uV (ff_hot). The offset rises about 0.35 uV/K at tt at every corner; the level difference between the mirror's diode node and X (0.57 V at ff_hot, 125 C) is the lead we have not closed. Not met.
+- With four tail units and stacked loads (for the offset sigma, below): 46 uV (ss_cold), 59 uV (tt) and 75 uV (ff_hot), rising about 0.35 uV/K; 0.2 V more on X through a source in a copy moved the offset by 26 uV but not its change, so the change followed the swing of the level difference between the mirror's diode node and X with temperature (0.36 V at tt).
+- Cause, as the fix shows it: the stacked loads at the edge of saturation (0.23 V across the stack at ss_cold, -40 C), where that level difference reaches the load currents.
+- Kept: the PMOS cascode gate from half a unit in place of a quarter (0.36 to 0.52 V across the stack): 16.1 uV (tt), 16.6 uV (ss_cold), 23.2 uV (ff_hot); five and six eighths of a unit took ff_hot to 31 and 46 uV (the diode side's PMOS cascode at 0.05 V at six eighths), three eighths to 28 uV. Not met at ff_hot by 3 uV.
 
 ### Offset sigma against the load on VREF
 - Seen (buffer_offset, `--samples 20`, tt, the first bench bias): 378 uV with an 800 um2 pair and W/L 20/20 loads; 314 uV and 1.76 pF on VREF with a 1120 um2 pair. A pair of two W/L 20/20 in series (moderate inversion, to screen the gate from the substrate) gave 1.49 pF and no better offset.
-- Kept: two W/L 10/20 in series for each load (strong inversion, their share of the offset halved), the pair at 800 um2: 201 uV.
+- Kept: two W/L 10/20 in series for each load (strong inversion, their share of the offset halved), the pair at 800 um2: 210 uV with the final bench bias.
 - The capacitance on VREF in the hold state (buffer_noise, 10 kHz): 1.29 to 1.48 pF, of which about 0.37 pF is the filter's resistor string; about 1 pF was the aim. Not met.
 
 ### Kick settling at the slow and hot corners
 - Seen (buffer_kick): 6.0 to 6.3 us at tt with ten sink units and 20 pF at X.
 - Tried: thirteen sink units (the follower's pole at 100 pF), X's capacitor from 100 to 72 um square with 4 to 12 resistor units in series: at best 3.5 to 4.8 us at tt, but every set missed somewhere, 5.3 to 8.7 us at ss_cold or ff_hot with 100 pF.
 - Cause: the 7 mV dip at 100 pF (55 mV at 10 pF) saturates the pair, which charges X's capacitor; VREFBUF overshoots by about 1.5 mV and rings out with the loop's slow pole (ff_hot, 125 C: +1.5 mV at 2 us, -0.14 mV at 7 us).
-- Kept: 82 um square and nine units: 4.3 to 6.4 us at tt, 5.9 to 7.4 us at ss_cold, 3.5 to 8.3 us at ff_hot. Not met.
+- Kept: 82 um square and nine units: 4.4 to 6.3 us at tt, 6.1 to 7.6 us at ss_cold, 3.4 to 7.4 us at ff_hot. Not met.
 
 ### Noise from 1 kHz to 100 kHz
 - Seen (buffer_noise, tt): 35 to 37 uV at 27 C against 35 uV; the kit gives the pair about three times 4kT(2/3)/gm of channel noise (throw-away deck with per-device noise at 30 kHz: 50 and 39 nV/rtHz from the two pair halves, 76 nV/rtHz in all).
 - Tried: six tail units: 35.3 uV at tt, but the offset drift and sigma above got worse; dropped. S3 at W=2 um (its channel noise) kept.
-- Kept: 30.1 to 40.4 uV at -40 and 27 C over the corners (36.5 uV at tt, 27 C), 39.5 to 45.6 uV at 125 C; from 10 Hz to 100 kHz 74.8 to 84.5 uV against 80. Not met. The core's noise is added as its tt, 27 C spectrum at every corner and temperature.
+- Kept: 30.1 to 40.2 uV at -40 and 27 C over the corners (36.3 uV at tt, 27 C), 39.0 to 44.8 uV at 125 C; from 10 Hz to 100 kHz 74.8 to 84.0 uV against 80. Not met. The core's noise is added as its tt, 27 C spectrum at every corner and temperature.
 
 ### Detector threshold and convergence from zero
 - Seen (throw-away deck, S swept): the first Schmitt trigger on S fell at 0.27 to 0.35 V and rose at 0.94 to 1.09 V, so S's rest at 0.27 V was marginal and its 0.73 V return never reset the timer.
