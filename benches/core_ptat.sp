@@ -24,7 +24,7 @@ Rdk5 DK5 0 1k
 Vib IB 0 0.6
 CL VREF 0 0.5p
 
-XDUT VDD 0 GATE A B EQB E1 VREF IB DK0 DK1 DK2 DK3 DK4 DK5 loubri_core
+XDUT VDD 0 GATE A B EQB E1 VREF IB IBUF DK0 DK1 DK2 DK3 DK4 DK5 loubri_core
 
 * thermal voltage at the run's temperature
 Bvt vt 0 V = 8.617333e-5*(temper + 273.15)

@@ -7,7 +7,7 @@ loubri escape from false states
 * the top of cells/loubri.sp with the start-up cell on its own supply pin, so that a run can leave it out,
 * and a bench offset at the op-amp's inverting input
 .subckt loubri_bench VDD VSS VST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF
-XCORE VDD VSS GATE A B EQB E1 VREF IB DK0 DK1 DK2 DK3 DK4 DK5 loubri_core
+XCORE VDD VSS GATE A B EQB E1 VREF IB IBUF DK0 DK1 DK2 DK3 DK4 DK5 loubri_core
 Vos A AN {vos}
 XAMP VDD VSS B AN GATE IB PD loubri_opamp
 XTRIM VDD VSS E1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DK0 DK1 DK2 DK3 DK4 DK5 PD loubri_trim

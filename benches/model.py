@@ -78,7 +78,8 @@ def main():
 
     # transistors: the nominal code from scratch, every code at 27 C and the sweep's pick,
     # then temperature at the nominal code, where the fit's block results are taken
-    sweep_code, start, nodes, codes, sweep = reference.trim(run, vdd)
+    # the model describes VREF: the sweep's pick at VREF
+    sweep_code, start, nodes, codes, sweep = reference.trim(run, vdd, "vref")
     temps, data = reference.temperature_sweep(run, vdd, code, nodes)
     units = unit_resistance(run, FIT_TEMPS)
 

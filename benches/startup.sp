@@ -7,9 +7,10 @@ loubri start-up from a 10 us supply ramp
 * no initial conditions: every node starts at zero
 Vdd VDD 0 pwl(0 0 10u {vdd})
 
-XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF loubri
-* follow-on buffer input
-CL VREF 0 0.5p
+XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF VREFBUF loubri
+* the ADC's reference input
+.param cload = 10p
+CL VREFBUF 0 {cload}
 
 * CODES
 * both ends of the trim range and the nominal code, one record each
@@ -20,6 +21,7 @@ foreach c 0 31 63
   reset
   tran 0.2u 150u uic
   wrdata vref_{$c}.txt v(vref)
+  wrdata vrefbuf_{$c}.txt v(vrefbuf) v(xdut.xfilt.hold) v(xdut.s)
   let ptat = v(xdut.b) - v(xdut.eqb)
   let dba = v(xdut.b) - v(xdut.a)
   let idd = -i(Vdd)

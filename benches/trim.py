@@ -13,11 +13,18 @@ def main():
     run = reference.Run()
     target = reference.TARGET_V
     sweep_code, start, nodes, codes, sweep = reference.trim(run, TRIM_VDD)
-    # the trim procedure's code: the model's, from the one 27 C measurement at the nominal code
-    model_code, _ = fit.pick_code(start["vref"], target, fit.pick_params(start["vref"]))
+    # the trim procedure's code: the model's, from one 27 C measurement of VREFBUF at the nominal code
+    measured = start["vrefbuf"]
+    model_code, _ = fit.pick_code(measured, target, fit.pick_params(measured))
     figures = reference.model_code_figures(codes, sweep["vref"], sweep_code, model_code, target)
-    # drift at the code the procedure sets; one temperature sweep a sample
-    figures.update(reference.drift_at_code(run, TRIM_VDD, model_code, figures["model_code_vref_v"], nodes))
+    buffered = reference.model_code_figures(codes, sweep["vrefbuf"], sweep_code, model_code, target)
+    figures["vrefbuf_error_pct"] = buffered["vref_error_pct"]
+    figures["model_code_buf_error_pct"] = buffered["model_code_error_pct"]
+    # the buffer's offset at the nominal code, 27 C
+    figures["buffer_offset_uv"] = (start["vrefbuf"] - start["vref"]) * 1e6
+    # drift at the code the procedure sets, VREF and VREFBUF; one temperature sweep a sample
+    v_buf = buffered["model_code_vref_v"]
+    figures.update(reference.drift_at_code(run, TRIM_VDD, model_code, figures["model_code_vref_v"], nodes, v_buf=v_buf))
     # a step the wrong way is a figure, not a crash: the trim_monotonic row judges it
     steps = measure.trim_steps(codes, sweep["vref"], target)
     figures.update(

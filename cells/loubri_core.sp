@@ -21,7 +21,7 @@ XU4 n3 n4 B sky130_fd_pr__res_high_po w=1 l=30
 XU5 n4 N B sky130_fd_pr__res_high_po w=1 l=30
 .ends loubri_core_r5
 
-.subckt loubri_core VDD VSS GATE A B EQB E1 VREF IB DK0 DK1 DK2 DK3 DK4 DK5
+.subckt loubri_core VDD VSS GATE A B EQB E1 VREF IB IBUF DK0 DK1 DK2 DK3 DK4 DK5
 
 * MIRROR
 * 48 units each, L=8u: Early term
@@ -70,6 +70,32 @@ XRS9 rs8 rs9 VSS loubri_core_r5
 XRS10 rs9 rs10 VSS sky130_fd_pr__res_high_po w=1 l=30
 XRS11 rs10 rs11 VSS sky130_fd_pr__res_high_po w=1 l=30
 XRS12 rs11 SBIAS VSS sky130_fd_pr__res_high_po w=1 l=30
+
+* BUFFER BIAS
+* ten units into the buffer's diode, as MBIAS: its current tracks IM
+* 48 resistor units, the mirror's drop at nominal
+XMBUF1 IBUF GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBUF2 IBUF GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBUF3 IBUF GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBUF4 IBUF GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBUF5 IBUF GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBUF6 IBUF GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBUF7 IBUF GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBUF8 IBUF GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBUF9 IBUF GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBUF10 IBUF GATE SBUF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRSBUF1 VDD rsbuf1 VSS loubri_core_r5
+XRSBUF2 rsbuf1 rsbuf2 VSS loubri_core_r5
+XRSBUF3 rsbuf2 rsbuf3 VSS loubri_core_r5
+XRSBUF4 rsbuf3 rsbuf4 VSS loubri_core_r5
+XRSBUF5 rsbuf4 rsbuf5 VSS loubri_core_r5
+XRSBUF6 rsbuf5 rsbuf6 VSS loubri_core_r5
+XRSBUF7 rsbuf6 rsbuf7 VSS loubri_core_r5
+XRSBUF8 rsbuf7 rsbuf8 VSS loubri_core_r5
+XRSBUF9 rsbuf8 rsbuf9 VSS loubri_core_r5
+XRSBUF10 rsbuf9 rsbuf10 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRSBUF11 rsbuf10 rsbuf11 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRSBUF12 rsbuf11 SBUF VSS sky130_fd_pr__res_high_po w=1 l=30
 
 * Q1 DAC
 * every unit always on into E1 or the dump: one current through SD at every code

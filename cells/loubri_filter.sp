@@ -1,7 +1,8 @@
 .subckt loubri_filter VDD VSS VREF S PD NB INB OUT
 
 * FILTER
-* 80 units of w=0.35 l=200, about 16 Mohm, with CF about 10 pF: corner near 1 kHz
+* 80 units of w=0.35 l=200, about 16 Mohm, with CF about 20 pF: corner near 500 Hz
+* the core's white floor and kT/CF above 1 kHz: the 35 uV budget
 XRF1 VREF rf1 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XRF2 rf1 rf2 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XRF3 rf2 rf3 VSS sky130_fd_pr__res_high_po w=0.35 l=200
@@ -82,32 +83,28 @@ XRF77 rf76 rf77 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XRF78 rf77 rf78 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XRF79 rf78 rf79 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XRF80 rf79 FN VSS sky130_fd_pr__res_high_po w=0.35 l=200
-* 70 um square: kT/C about 20 uV
-XCF FN VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* 100 um square: kT/C about 14 uV, half of it above 1 kHz
+XCF FN VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * SWITCHES
+* PMOS alone, each in a well on OUT: their junctions on the 16 Mohm node sit at the buffer's offset,
+* not 0.75 V from a rail (with both polarities on the rails, 0.95 mV at VREFBUF at 125 C)
+* on with the gate at VSS: VSG of about 0.75 V
 * S1, VREF to the buffer's input until the timer ends: small, for VREF's load
-XS1N VREF HOLD INB VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS1P VREF HOLDB INB VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS1 VREF HOLDB INB OUT sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * S2, CF held at VREFBUF until the timer ends: CF is charged by the buffer
-XS2N FN HOLD OUT VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS2P FN HOLDB OUT VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* S3, CF to the buffer's input after; W=2u: its channel's noise
-XS3N FN HOLDB INB VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS3P FN HOLD INB VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2 FN HOLDB OUT OUT sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* S3, CF to the buffer's input after; W=4u: its channel's noise
+XS3 FN HOLD INB OUT sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* DETECTOR SCHMITT TRIGGER
-* S rests near 0.27 V with the core running, near 0.73 V in the first dip, near VDD with it off
-* standard NMOS against a weak PMOS stack: SQ falls above 0.59 to 0.73 V, rises below 0.34 to 0.48 V
+* DETECTOR INVERTER
+* S rests at 0.27 to 0.33 V with the core running, near 0.73 V in the first dip, near VDD with it off
+* standard NMOS stack against a weak PMOS stack: trips at 0.47 to 0.60 V over the corners
+* no hysteresis: S rests well clear of the trip, and one DC solution at every temperature
 XSP1 SP1 S VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSP2 SQ S SP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSN2 SQ S SN1 VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSN1 SN1 S VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* hysteresis
-* two L=10u in series: a weak pull (one L=20u device failed to converge from zero at ss, -40 C)
-XSF1A SN1 SQ SF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSF1B SF SQ VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSF2 SP1 SQ VSS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * SS high while S is high
 XSIN SS SQ VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSIP SS SQ VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

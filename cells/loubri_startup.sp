@@ -1,4 +1,4 @@
-.subckt loubri_startup VDD VSS SENP SENN GATE PD
+.subckt loubri_startup VDD VSS SENP SENN GATE PD S
 
 * BIAS
 * runs with no core current

@@ -20,6 +20,7 @@ MOS = [
     ("MD1", "DK1", "GATE", "SD", 6, "dac", 2),
     ("MD0", "DK0", "GATE", "SD", 12, "dac", 4),
     ("MBIAS", "IB", "GATE", "SBIAS", 10, "bias", 1),
+    ("MBUF", "IBUF", "GATE", "SBUF", 10, "bias", 1),
 ]
 
 # res_high_po units w=1 l=30: group, from, to, units, branches in parallel at the far end
@@ -35,6 +36,7 @@ RES = [
     ("RSB", "VDD", "SB", 10, (1,), "rs"),
     ("RSO", "VDD", "SO", 10, (1,), "rs"),
     ("RS", "VDD", "SBIAS", 48, (1,), "rbias"),
+    ("RSBUF", "VDD", "SBUF", 48, (1,), "rbias"),
     ("RSD", "VDD", "SD", 7, (2, 1), "rdac"),
 ]
 
@@ -45,7 +47,7 @@ PNP = [
     ("Q1", "E1", 4),
 ]
 
-PORTS = "VDD VSS GATE A B EQB E1 VREF IB DK0 DK1 DK2 DK3 DK4 DK5".split()
+PORTS = "VDD VSS GATE A B EQB E1 VREF IB IBUF DK0 DK1 DK2 DK3 DK4 DK5".split()
 
 # TRUNKS
 # mirror and DAC currents reach the emitters on their own trunks; the op-amp inputs are

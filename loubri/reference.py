@@ -19,7 +19,9 @@ IDD_NOMINAL = 22e-6
 # unit counts of the core strings, for the mirror ratio from node voltages
 UNITS_R0, UNITS_RD, UNITS_RP, UNITS_ROUT = 30.0, 4.0, 6.25, 21.0
 
-VECTORS = ["vref", "ptat", "dba", "idd", "va", "vb", "veqb", "ve1"]
+VECTORS = ["vref", "ptat", "dba", "idd", "va", "vb", "veqb", "ve1", "vrefbuf"]
+# the trim procedure measures the buffered output
+TRIM_NODE = "vrefbuf"
 
 
 # ENVIRONMENT
@@ -83,9 +85,9 @@ def deck(run, vdd, analysis):
 Vdd VDD 0 {vdd}
 {bits}Vpd pdp 0 0
 Rpd pdp PD 1k
-XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF loubri
-* follow-on buffer input
-CL VREF 0 0.5p
+XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF VREFBUF loubri
+* the ADC's reference input, no DC load
+CL VREFBUF 0 10p
 {analysis.get('netlist', '')}
 * ppm-level figures: the default reltol leaves 0.1% in every DC point
 .option reltol=1e-5
@@ -100,7 +102,8 @@ set num_threads=1
 
 DEFINE = (
     "let vref = v(vref)\nlet ptat = v(xdut.b) - v(xdut.eqb)\nlet dba = v(xdut.b) - v(xdut.a)\n"
-    "let idd = -i(Vdd)\nlet va = v(xdut.a)\nlet vb = v(xdut.b)\nlet veqb = v(xdut.eqb)\nlet ve1 = v(xdut.e1)"
+    "let idd = -i(Vdd)\nlet va = v(xdut.a)\nlet vb = v(xdut.b)\nlet veqb = v(xdut.eqb)\nlet ve1 = v(xdut.e1)\n"
+    "let vrefbuf = v(vrefbuf)"
 )
 
 
@@ -120,8 +123,8 @@ def simulate(run, name, vdd, analysis, files):
 _CODE_NODES = re.compile(r"^(tp\d|trim\d|xdut\.xtrim\.)", re.I)
 _NODE_NAME = re.compile(r"^[a-z0-9_.]+$", re.I)
 _PRINTED = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
-# the figures that save() defines with let; vref is also a node
-_LETS = set(VECTORS) - {"vref"}
+# the figures that save() defines with let; vref and vrefbuf are also nodes
+_LETS = set(VECTORS) - {"vref", "vrefbuf"}
 
 
 def parse_nodes(text):
@@ -216,19 +219,58 @@ def nodeset_lines(nodes):
     return "".join(f".nodeset v({name})={value:.9g}\n" for name, value in sorted(nodes.items()))
 
 
+# a DC point converges straight from a .nodeset this far away in temperature; the sweep
+# walks out from 27 C in legs, each from the last point of the leg before
+NODESET_REACH = 20.0
+
+
+def temperature_legs(temps, start=T_TRIM, reach=NODESET_REACH):
+    """The sweep's temperatures in legs walking out from start: [(nodeset temperature, [temps])].
+
+    Each leg's points lie within reach of its nodeset's temperature, and the next leg starts
+    from the last point of the one before, on each side of start.
+    """
+    temps = [float(t) for t in temps]
+    if not temps or len(set(temps)) != len(temps):
+        raise measure.MeasurementError("temperature legs: no temperatures, or one twice")
+    legs = []
+    for side in (sorted(t for t in temps if t < start)[::-1], sorted(t for t in temps if t >= start)):
+        origin, leg = start, []
+        for temp in side:
+            if abs(temp - origin) > reach and leg:
+                legs.append((origin, leg))
+                origin, leg = leg[-1], []
+            if abs(temp - origin) > reach:
+                raise measure.MeasurementError(f"temperature legs: {temp:g} C is more than {reach:g} C from {origin:g} C")
+            leg.append(temp)
+        if leg:
+            legs.append((origin, leg))
+    return legs
+
+
 def temperature_sweep(run, vdd, code, nodes, step=T_STEP, name="temperature", table="sweep.txt"):
     """VREF from -40 to 125 C at one code, one DC point a temperature.
 
-    ngspice's dc temp solves each point from scratch through gmin stepping, about 4 s a
-    point; the nodes of the 27 C point as .nodeset take most points straight to Newton.
-    The deck is name.sp, and the whole sweep goes to table.
+    A point more than about 20 C from its .nodeset's temperature falls back to gmin and
+    source stepping, which the buffer's filter and timer can defeat; the sweep walks out
+    from the 27 C nodes in legs of one deck each, every leg from the last point of the
+    one before. The decks are name_legK.sp, and the whole sweep goes to table.
     """
     temps = np.arange(T_LO, T_HI + step / 2, step)
-    lines = []
-    for k, temp in enumerate(temps):
-        lines += [f"set temp={temp:g}", "op", save(f"{name}{k}.txt")]
-    analysis = {"title": f"temperature sweep, code {code}", "code": code, "netlist": nodeset_lines(nodes), "control": "\n".join(lines)}
-    results = simulate(run, name, vdd, analysis, [f"{name}{k}.txt" for k in range(temps.size)])
+    index = {float(temp): k for k, temp in enumerate(temps)}
+    solved = {T_TRIM: nodes}
+    for leg_number, (origin, leg) in enumerate(temperature_legs(temps)):
+        lines = []
+        for temp in leg:
+            k = index[temp]
+            lines += [f"set temp={temp:g}", "op", save(f"{name}{k}.txt")]
+        last = leg[-1]
+        lines += ["set width=1000", f"print all > {name}_nodes{leg_number}.txt"]
+        analysis = {"title": f"temperature sweep, code {code}, leg {leg_number}", "code": code,
+                    "netlist": nodeset_lines(solved[origin]), "control": "\n".join(lines)}
+        simulate(run, f"{name}_leg{leg_number}", vdd, analysis, [f"{name}{index[t]}.txt" for t in leg])
+        solved[last] = parse_nodes((run.folder / f"{name}_nodes{leg_number}.txt").read_text())
+    results = [ngspice.read_wrdata(run.folder / f"{name}{k}.txt", VECTORS) for k in range(temps.size)]
     data = {vector: np.array([float(point[vector][0]) for _, point in results]) for vector in VECTORS}
     check_window(temps, data, f"temperature sweep, code {code}")
     # the whole sweep in wrdata's layout, for the plots
@@ -261,11 +303,14 @@ def mirror_ratio(data):
     return i_out / i_b
 
 
-def trim(run, vdd):
-    """The nominal code solved from scratch, then every code: (code, start point, nodes, codes, sweep)."""
+def trim(run, vdd, node=TRIM_NODE):
+    """The nominal code solved from scratch, then every code: (code, start point, nodes, codes, sweep).
+
+    The code is the sweep's nearest to the target at node, VREFBUF as the trim procedure measures.
+    """
     start, nodes = operating_point(run, vdd, NOMINAL_CODE)
     codes, sweep = code_sweep(run, vdd, nodes)
-    code, _, _ = measure.pick_code(codes, sweep["vref"], TARGET_V)
+    code, _, _ = measure.pick_code(codes, sweep[node], TARGET_V)
     return code, start, nodes, codes, sweep
 
 
@@ -278,8 +323,13 @@ def drift_at_trim(run, vdd, step=T_STEP):
     """The 27 C trim and the drift at its code: (figures, start point, 27 C nodes, codes, sweep)."""
     code, start, nodes, codes, sweep = trim(run, vdd)
     v_trim = float(sweep["vref"][code])
-    figures = {"code": code, "vref_error_pct": (v_trim - TARGET_V) / TARGET_V * 100}
-    figures.update(drift_at_code(run, vdd, code, v_trim, nodes, step))
+    v_buf = float(sweep["vrefbuf"][code])
+    figures = {
+        "code": code,
+        "vref_error_pct": (v_trim - TARGET_V) / TARGET_V * 100,
+        "vrefbuf_error_pct": (v_buf - TARGET_V) / TARGET_V * 100,
+    }
+    figures.update(drift_at_code(run, vdd, code, v_trim, nodes, step, v_buf))
     return figures, start, nodes, codes, sweep
 
 
@@ -339,14 +389,23 @@ def model_code_figures(codes, vrefs, sweep_code, model_code, target=TARGET_V):
     }
 
 
-def drift_at_code(run, vdd, code, v_code, nodes, step=T_STEP):
-    """The temperature sweep at one code; box drift referenced to that code's 27 C VREF."""
+def drift_at_code(run, vdd, code, v_code, nodes, step=T_STEP, v_buf=None):
+    """The temperature sweep at one code; box drift referenced to that code's 27 C VREF.
+
+    With v_buf, that code's 27 C VREFBUF: VREFBUF's box drift against it, and the buffer's
+    offset (VREFBUF less VREF) at each temperature, its change over the sweep.
+    """
     temps, data = temperature_sweep(run, vdd, code, nodes, step)
     ratio = mirror_ratio(data)
-    return {
+    figures = {
         "drift_ppm_per_c": measure.box_drift_ppm_per_c(temps, data["vref"], v_code, T_LO, T_HI),
         "mirror_ratio_change_pct": (ratio.max() - ratio.min()) / ratio.mean() * 100,
     }
+    if v_buf is not None:
+        offset = data["vrefbuf"] - data["vref"]
+        figures["drift_buf_ppm_per_c"] = measure.box_drift_ppm_per_c(temps, data["vrefbuf"], v_buf, T_LO, T_HI)
+        figures["buffer_offset_change_uv"] = float(offset.max() - offset.min()) * 1e6
+    return figures
 
 
 def report(figures):
