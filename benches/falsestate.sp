@@ -6,13 +6,15 @@ loubri escape from false states
 * BENCH TOP
 * the top of cells/loubri.sp with the start-up cell on its own supply pin, so that a run can leave it out,
 * and a bench offset at the op-amp's inverting input
-.subckt loubri_bench VDD VSS VST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF
+.subckt loubri_bench VDD VSS VST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF VREFBUF
 XCORE VDD VSS GATE A B EQB E1 VREF IB IBUF DK0 DK1 DK2 DK3 DK4 DK5 loubri_core
 Vos A AN {vos}
 XAMP VDD VSS B AN GATE IB PD loubri_opamp
 XTRIM VDD VSS E1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DK0 DK1 DK2 DK3 DK4 DK5 PD loubri_trim
-XSTART VST VSS B EQB GATE PD loubri_startup
-XCOUT VREF VSS sky130_fd_pr__cap_mim_m3_1 w=84 l=84
+XSTART VST VSS B EQB GATE PD S loubri_startup
+XCOUT VREF VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=80
+XFILT VDD VSS VREF S PD IBUF INB VREFBUF loubri_filter
+XBUF VDD VSS INB VREFBUF VREFBUF IBUF PD loubri_buffer
 .ends loubri_bench
 
 * CASES
@@ -36,9 +38,9 @@ XCOUT VREF VSS sky130_fd_pr__cap_mim_m3_1 w=84 l=84
 Vdd VDD 0 pwl(0 0 {ramp} {vdd})
 Vst VST 0 pwl(0 0 {ramp} {vdd*(1 - nostart)})
 
-XDUT VDD 0 VST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF loubri_bench
-* follow-on buffer input
-CL VREF 0 0.5p
+XDUT VDD 0 VST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF VREFBUF loubri_bench
+* the ADC's reference input
+CL VREFBUF 0 10p
 
 * HOLD CONTROL
 * on until t_rel, off 0.1 us later

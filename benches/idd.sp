@@ -7,9 +7,9 @@ loubri supply current
 * 10 us ramp from zero, then settle
 Vdd VDD 0 pwl(0 0 10u {vdd})
 
-XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF loubri
-* follow-on buffer input
-CL VREF 0 0.5p
+XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF VREFBUF loubri
+* the ADC's reference input, no DC load: its current is the ADC's
+CL VREFBUF 0 10p
 
 .control
 set num_threads=1

@@ -6,6 +6,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from loubri import measure, ngspice, reference
 
 CODES = (0, 24, 31, 63)
+# the ADC's reference input, pF
+LOADS = (10, 100)
 
 
 def deck(run, temp):
@@ -29,7 +31,22 @@ alter Iprobe ac = 1
 ac dec 20 10 100meg
 wrdata current_{code}.txt v(gate) i(Vprobe)"""
         )
-    return f"""loubri op-amp loop, Tian's probe between the op-amp output and GATE
+    # the buffer's loop at the nominal code, with the ADC's 10 and 100 pF
+    runs.append("alter Iprobe ac = 0\nalterparam code = 31\nreset\nop")
+    for load in LOADS:
+        runs.append(
+            f"""alter CL = {load}p
+alter Vbprobe ac = 1
+alter Ibprobe ac = 0
+ac dec 20 0.01 1g
+wrdata buffer_voltage_{load}.txt v(vrefbuf) i(Vbprobe)
+alter Vbprobe ac = 0
+alter Ibprobe ac = 1
+ac dec 20 0.01 1g
+wrdata buffer_current_{load}.txt v(vrefbuf) i(Vbprobe)
+alter Ibprobe ac = 0"""
+        )
+    return f"""loubri op-amp loop, Tian's probe between the op-amp output and GATE; the buffer's loop
 .include {run.header}
 .include {run.netlist}
 {reference.loop_top()}
@@ -41,13 +58,16 @@ wrdata current_{code}.txt v(gate) i(Vprobe)"""
 Vdd VDD 0 {run.vdd}
 
 * TOP
-XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF GDRIVE GATE loubri_loop
-* follow-on buffer input
-CL VREF 0 0.5p
+XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF VREFBUF GDRIVE GATE BFB loubri_loop
+* the ADC's reference input
+CL VREFBUF 0 10p
 
-* PROBE
+* PROBES
 Vprobe GDRIVE GATE dc 0 ac 1
 Iprobe 0 GATE dc 0 ac 0
+* from the buffer's output stage to VREFBUF, which carries its feedback wire, the filter and the load
+Vbprobe BFB VREFBUF dc 0 ac 0
+Ibprobe 0 VREFBUF dc 0 ac 0
 
 .control
 set num_threads=1
@@ -79,6 +99,24 @@ def main():
         print(f"code{code}_phase_margin_deg = {margin:.4g}")
         if gain_margin is not None:
             print(f"gain_margin_db = {gain_margin:.4g}")
+    margins = []
+    for load in LOADS:
+        margin, crossover = probe_margin(run, f"buffer_voltage_{load}.txt", f"buffer_current_{load}.txt", f"{load} pF")
+        print(f"buffer_phase_margin_{load}p_deg = {margin:.4g}")
+        print(f"buffer_crossover_{load}p_hz = {crossover:.4g}")
+        margins.append(margin)
+    print(f"buffer_phase_margin_deg = {min(margins):.4g}")
+
+
+def probe_margin(run, voltage_file, current_file, where):
+    """Phase margin and crossover from the two runs of Tian's probe."""
+    freq, voltage = ngspice.read_wrdata(run.folder / voltage_file, ["v", "i"], complex_values=True)
+    freq_i, current = ngspice.read_wrdata(run.folder / current_file, ["v", "i"], complex_values=True)
+    if freq.size != freq_i.size or not (freq == freq_i).all():
+        raise SystemExit(f"{where}: the probe runs have different frequencies")
+    gain = measure.loop_gain_tian(voltage["v"], voltage["i"], current["v"], current["i"])
+    margin, crossover, _ = measure.loop_margins(freq.real, gain)
+    return margin, crossover
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-loubri output noise
+loubri output noise, VREF and VREFBUF
 .include cells/loubri.sp
 .param code = 31
 .include benches/trim_pins.sp
@@ -6,9 +6,9 @@ loubri output noise
 * SUPPLY
 Vdd VDD 0 dc {vdd} ac 1
 
-XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF loubri
-* follow-on buffer input
-CL VREF 0 0.5p
+XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF VREFBUF loubri
+* the ADC's reference input
+CL VREFBUF 0 10p
 
 * ONE RESISTOR UNIT
 * 10 uA through one unit, apart from the reference: its noise against 4kTR
@@ -22,6 +22,10 @@ let ptat = v(xdut.b) - v(xdut.eqb)
 let dba = v(xdut.b) - v(xdut.a)
 let idd = -i(Vdd)
 wrdata window.txt ptat dba idd
+* the filter's switches in their run state: HOLD low
+let hold = v(xdut.xfilt.hold)
+let vdd = v(VDD)
+wrdata state.txt hold vdd
 let r_unit = v(rn) / 10u
 * density at 1 kHz
 noise v(vref) Vdd lin 1 1k 1k
@@ -37,11 +41,24 @@ noise v(vref) Vdd dec 20 10 100k
 setplot noise5
 let noise_10_100k_uv = onoise_total * 1e6
 print noise_10_100k_uv
+setplot noise4
+wrdata spectrum_vref.txt onoise_spectrum
 * the unit alone, at 1 kHz
 noise v(rn) IRN lin 1 1k 1k
 setplot noise6
 let unit_v = onoise_spectrum
 let unit_r = op1.r_unit
 wrdata unit.txt unit_v unit_r
+* VREFBUF, 10 Hz to 100 kHz and 1 kHz to 100 kHz
+noise v(vrefbuf) Vdd dec 20 10 100k
+setplot noise7
+wrdata spectrum_vrefbuf.txt onoise_spectrum
+setplot noise8
+let noise_buf_10_100k_uv = onoise_total * 1e6
+print noise_buf_10_100k_uv
+noise v(vrefbuf) Vdd dec 20 1k 100k
+setplot noise10
+let noise_buf_1k_100k_uv = onoise_total * 1e6
+print noise_buf_1k_100k_uv
 .endc
 .end

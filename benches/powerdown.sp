@@ -9,9 +9,10 @@ loubri power-down: supply current, wake-up, a short pulse, and PD held through t
 * no initial conditions: every node starts at zero
 Vdd VDD 0 pwl(0 0 10u {vdd})
 
-XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF loubri
-* follow-on buffer input
-CL VREF 0 0.5p
+XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF VREFBUF loubri
+* the ADC's reference input
+.param cload = 10p
+CL VREFBUF 0 {cload}
 
 * CASES
 * wake, codes 0, 31 and 63: running by 100 us, PD high from 100 us to 1.1 ms, then 150 us awake
@@ -32,6 +33,7 @@ foreach c 0 31 63
   let pd = v(PD)
   let vdd = v(VDD)
   wrdata vref_wake{$c}.txt v(vref)
+  wrdata vrefbuf_wake{$c}.txt v(vrefbuf) v(xdut.xfilt.hold) vdd
   wrdata window_wake{$c}.txt ptat dba idd
   wrdata pd_wake{$c}.txt pd gate vdd idd
   wrdata pins_wake{$c}.txt v(xdut.xtrim.t0) v(xdut.xtrim.t1) v(xdut.xtrim.t2) v(xdut.xtrim.t3) v(xdut.xtrim.t4) v(xdut.xtrim.t5) vdd
@@ -47,6 +49,7 @@ let gate = v(xdut.gate)
 let pd = v(PD)
 let vdd = v(VDD)
 wrdata vref_pulse.txt v(vref)
+wrdata vrefbuf_pulse.txt v(vrefbuf) v(xdut.xfilt.hold) vdd
 wrdata window_pulse.txt ptat dba idd
 wrdata pd_pulse.txt pd gate vdd idd
 wrdata pins_pulse.txt v(xdut.xtrim.t0) v(xdut.xtrim.t1) v(xdut.xtrim.t2) v(xdut.xtrim.t3) v(xdut.xtrim.t4) v(xdut.xtrim.t5) vdd
@@ -60,6 +63,7 @@ let gate = v(xdut.gate)
 let pd = v(PD)
 let vdd = v(VDD)
 wrdata vref_ramp.txt v(vref)
+wrdata vrefbuf_ramp.txt v(vrefbuf) v(xdut.xfilt.hold) vdd
 wrdata window_ramp.txt ptat dba idd
 wrdata pd_ramp.txt pd gate vdd idd
 wrdata pins_ramp.txt v(xdut.xtrim.t0) v(xdut.xtrim.t1) v(xdut.xtrim.t2) v(xdut.xtrim.t3) v(xdut.xtrim.t4) v(xdut.xtrim.t5) vdd

@@ -36,6 +36,10 @@ RUNNING_SPAN = 20e-6
 # the cases other than wake-up run at the nominal code
 PD_CODE = 31
 
+# BUFFERED OUTPUT
+# VREFBUF's fine settling after the timer's release, printed: 0.01%
+FINE_TOL = 1e-4
+
 
 # MEASUREMENTS
 def settle(t, vref, t_start, settled_from):
@@ -97,6 +101,64 @@ def release_time(t, enable):
     k = int(edges[0])
     fraction = (0.5 - enable[k]) / (enable[k + 1] - enable[k])
     return float(t[k] + fraction * (t[k + 1] - t[k]))
+
+
+def hold_release(t, hold, vdd):
+    """Instant where the filter's HOLD falls through half the supply, once, after being high.
+
+    vdd is the supply's record: HOLD follows it up the ramp.
+    """
+    t, hold = measure._pair("t", t, "hold", hold, 2)
+    t, vdd = measure._pair("t", t, "vdd", vdd, 2)
+    if np.any(np.diff(t) <= 0):
+        raise measure.MeasurementError("t is not strictly increasing")
+    if not vdd[-1] > 0:
+        raise measure.MeasurementError(f"supply {vdd[-1]!r} not positive at the end")
+    level = vdd / 2
+    high = hold > level
+    falls = np.flatnonzero(high[:-1] & ~high[1:])
+    rises = np.flatnonzero(~high[:-1] & high[1:])
+    if falls.size != 1:
+        raise measure.MeasurementError(f"{falls.size} falls of HOLD, expected one release")
+    k = int(falls[0])
+    if rises.size and rises[-1] > k:
+        raise measure.MeasurementError("HOLD rose again after its release")
+    d_now, d_next = hold[k] - level[k], hold[k + 1] - level[k + 1]
+    return float(t[k] + d_now / (d_now - d_next) * (t[k + 1] - t[k]))
+
+
+def fine_settle(t, values, t_start, settled_from, tol=FINE_TOL):
+    """Time from t_start until a record stays within tol of its mean from settled_from on."""
+    t, values = measure._pair("t", t, "values", values, 2)
+    tail = t >= settled_from
+    if not tail.any():
+        raise measure.MeasurementError(f"record ends at {t[-1]!r}, before {settled_from!r}")
+    if t_start >= settled_from:
+        raise measure.MeasurementError(f"t_start {t_start!r} not before settled_from {settled_from!r}")
+    final = float(np.mean(values[tail]))
+    return measure.settle_time(t, values, final, tol=tol, t_start=t_start)
+
+
+def buffered(folder, name, t_vref, vref, t_from=0.0):
+    """VREFBUF's settling from t_from, the timer's release, its margin over VREF's settling and the fine settling after it."""
+    t, data = read(folder, name, ["vrefbuf", "hold", "vdd"])
+    start = settled_from(t)
+    # the release that follows t_from: HOLD is high from there on until it
+    after = t >= t_from
+    if after.sum() < 2:
+        raise measure.MeasurementError(f"{name}: no record after {t_from!r}")
+    release = hold_release(t[after], data["hold"][after], data["vdd"][after])
+    if release <= t_from:
+        raise measure.MeasurementError(f"{name}: the timer released at {release!r}, before {t_from!r}")
+    if release >= start:
+        raise measure.MeasurementError(f"{name}: the timer released at {release!r}, within the settled stretch")
+    vref_time = settle(t_vref, vref, t_from, settled_from(t_vref))
+    return {
+        "settle": settle(t, data["vrefbuf"], t_from, start),
+        "release": release - t_from,
+        "margin": release - t_from - vref_time,
+        "fine": fine_settle(t, data["vrefbuf"], release, start),
+    }
 
 
 def pulse_edges(t, level, threshold):
@@ -198,6 +260,7 @@ def window_faults_at(folder, name, temp, instant):
 def startup(folder, temp, codes):
     """Settling at each code, the worst, and the peaks of VREF, supply current and MBIAS current."""
     settles, vref_peaks, idd_peaks, bias_ratios = {}, {}, {}, {}
+    buf_settles, releases, margins, fines = {}, {}, {}, {}
     for code in codes:
         check_code(folder, code)
         t, data = read(folder, f"vref_{code}", ["vref"])
@@ -205,11 +268,21 @@ def startup(folder, temp, codes):
         reference.check_window_file(os.path.join(folder, f"window_{code}.txt"), temp, start)
         settles[f"settle_code{code}_us"] = settle(t, data["vref"], 0.0, start) * 1e6
         vref_peaks[code] = peak(t, data["vref"], 0.0)
+        buf = buffered(folder, f"vrefbuf_{code}", t, data["vref"])
+        buf_settles[f"settle_buf_code{code}_us"] = buf["settle"] * 1e6
+        releases[f"release_code{code}_us"] = buf["release"] * 1e6
+        margins[code] = -buf["margin"] * 1e6
+        fines[f"settle_fine_code{code}_us"] = buf["fine"] * 1e6
         t, data = read(folder, f"supply_{code}", ["idd", "bias"])
         idd_peaks[code] = peak(t, data["idd"], SUPPLY_FROM) * 1e6
         bias_ratios[code] = peak_ratio(t, data["bias"], settled_from(t))
     figures = dict(settles)
     figures["settle_us"] = worst(settles)[1]
+    for group in (buf_settles, releases, fines):
+        figures.update(group)
+    figures["settle_buf_us"] = worst(buf_settles)[1]
+    figures["release_margin_us"] = -worst(margins)[1]
+    figures["settle_fine_us"] = worst(fines)[1]
     figures["vref_peak_v"] = worst(vref_peaks)[1]
     figures["idd_peak_ua"] = worst(idd_peaks)[1]
     figures["mbias_peak_ratio"] = worst(bias_ratios)[1]
@@ -284,6 +357,7 @@ def running_before(folder, temp, name, rise):
 def powerdown(folder, temp, codes):
     """Supply current with PD high and wake-up at each code, a 1 us pulse, and PD held through the ramp."""
     currents, wakes, peaks, figures = {}, {}, {}, {}
+    buf_wakes, margins, lows = {}, {}, {}
     for code in codes:
         name = f"wake{code}"
         rise, fall, time, top, (t, pin, t_v, vref, final) = powerdown_case(folder, temp, name, code)
@@ -297,23 +371,38 @@ def powerdown(folder, temp, codes):
         currents[f"pd_current_code{code}_na"] = average(t, pin["idd"], t_from, t_to) * 1e9
         wakes[f"wake_code{code}_us"] = time * 1e6
         peaks[name] = top
+        buf = buffered(folder, f"vrefbuf_{name}", t_v, vref, fall)
+        buf_wakes[f"wake_buf_code{code}_us"] = buf["settle"] * 1e6
+        margins[name] = -buf["margin"] * 1e6
+        t_b, data_b = read(folder, f"vrefbuf_{name}", ["vrefbuf", "hold", "vdd"])
+        lows[name] = peak(t_b[t_b <= t_to], data_b["vrefbuf"][t_b <= t_to], t_from) * 1e3
 
-    rise, fall, time, top, _ = powerdown_case(folder, temp, "pulse", PD_CODE)
+    rise, fall, time, top, (_, _, t_v, vref, _) = powerdown_case(folder, temp, "pulse", PD_CODE)
     running_before(folder, temp, "pulse", rise)
     figures["pulse_us"] = time * 1e6
     peaks["pulse"] = top
+    buf = buffered(folder, "vrefbuf_pulse", t_v, vref, fall)
+    figures["pulse_buf_us"] = buf["settle"] * 1e6
+    margins["pulse"] = -buf["margin"] * 1e6
 
     rise, fall, time, top, (_, _, t_v, vref, final) = powerdown_case(folder, temp, "ramp", PD_CODE)
     if value_at(t_v, vref, fall) > OFF_SHARE * final:
         raise measure.MeasurementError(f"ramp: VREF already {value_at(t_v, vref, fall)!r} V as PD falls")
     figures["ramp_wake_us"] = time * 1e6
     peaks["ramp"] = top
+    buf = buffered(folder, "vrefbuf_ramp", t_v, vref, fall)
+    figures["ramp_wake_buf_us"] = buf["settle"] * 1e6
+    margins["ramp"] = -buf["margin"] * 1e6
 
     figures.update(currents)
     figures["pd_current_na"] = worst(currents)[1]
     figures.update(wakes)
     figures["wake_us"] = worst(wakes)[1]
     figures["wake_vref_peak_v"] = worst(peaks)[1]
+    figures.update(buf_wakes)
+    figures["wake_buf_us"] = worst(buf_wakes)[1]
+    figures["wake_release_margin_us"] = -worst(margins)[1]
+    figures["pd_vrefbuf_mv"] = worst(lows)[1]
     return figures
 
 

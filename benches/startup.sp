@@ -21,7 +21,7 @@ foreach c 0 31 63
   reset
   tran 0.2u 150u uic
   wrdata vref_{$c}.txt v(vref)
-  wrdata vrefbuf_{$c}.txt v(vrefbuf) v(xdut.xfilt.hold) v(xdut.s)
+  wrdata vrefbuf_{$c}.txt v(vrefbuf) v(xdut.xfilt.hold) v(VDD)
   let ptat = v(xdut.b) - v(xdut.eqb)
   let dba = v(xdut.b) - v(xdut.a)
   let idd = -i(Vdd)

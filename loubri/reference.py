@@ -50,13 +50,22 @@ def top_cell(text=None):
 
 
 def loop_top(text=None):
-    """The top as loubri_loop, the op-amp output on port GDRIVE and GATE a port, for a probe between them."""
+    """The top as loubri_loop: the op-amp output on port GDRIVE and GATE a port, and the buffer's
+    output on port BFB, VREFBUF a port already, for a probe in each loop."""
     lines = top_cell(text).splitlines()
     heads = [k for k, line in enumerate(lines) if re.match(r"\s*\.subckt\s+loubri\s", line, re.I)]
     ends = [k for k, line in enumerate(lines) if re.match(r"\s*\.ends\s+loubri\s*$", line, re.I)]
     amps = [k for k, line in enumerate(lines) if re.match(r"\s*XAMP\s", line, re.I)]
-    if len(heads) != 1 or len(ends) != 1 or len(amps) != 1:
-        raise SystemExit("top cell: expected one .subckt loubri, one .ends loubri and one XAMP line")
+    bufs = [k for k, line in enumerate(lines) if re.match(r"\s*XBUF\s", line, re.I)]
+    if len(heads) != 1 or len(ends) != 1 or len(amps) != 1 or len(bufs) != 1:
+        raise SystemExit("top cell: expected one .subckt loubri, one .ends loubri, one XAMP and one XBUF line")
+    buf = lines[bufs[0]].split()
+    # XBUF VDD VSS INP INN OUT IB PD loubri_buffer, INN on OUT; the probe goes into OUT,
+    # so that every return path to the buffer (INN, and the filter's switches on INP) is inside it
+    if len(buf) != 9 or buf[-1].lower() != "loubri_buffer" or buf[4].upper() != buf[5].upper():
+        raise SystemExit(f"top cell: XBUF line not as expected: {lines[bufs[0]].strip()!r}")
+    buf[5] = "BFB"
+    lines[bufs[0]] = " ".join(buf)
     amp = lines[amps[0]].split()
     # XAMP VDD VSS INP INN OUT IB PD loubri_opamp
     if len(amp) != 9 or amp[-1].lower() != "loubri_opamp" or amp[5].upper() != "GATE":
@@ -65,7 +74,7 @@ def loop_top(text=None):
     lines[amps[0]] = " ".join(amp)
     head = lines[heads[0]].split()
     head[1] = "loubri_loop"
-    lines[heads[0]] = " ".join(head + ["GDRIVE", "GATE"])
+    lines[heads[0]] = " ".join(head + ["GDRIVE", "GATE", "BFB"])
     lines[ends[0]] = ".ends loubri_loop"
     return "\n".join(lines) + "\n"
 

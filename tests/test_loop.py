@@ -111,8 +111,9 @@ def test_unsorted_frequency_fails():
 # TOP WITH THE PROBE
 def test_loop_top_moves_the_amplifier_output():
     top = reference.loop_top()
-    assert ".subckt loubri_loop VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF GDRIVE GATE" in top
+    assert ".subckt loubri_loop VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF VREFBUF GDRIVE GATE BFB" in top
     assert "XAMP VDD VSS B A GDRIVE IB PD loubri_opamp" in top
+    assert "XBUF VDD VSS INB VREFBUF BFB IBUF PD loubri_buffer" in top
     # one GATE leaves the XAMP line, one joins the port list
     assert top.count("GATE") == reference.top_cell().count("GATE")
     assert ".ends loubri_loop" in top and ".include" not in top
@@ -124,6 +125,9 @@ def test_loop_top_moves_the_amplifier_output():
         "",
         ".subckt loubri VDD VSS PD VREF\nXAMP VDD VSS B A OUT IB PD loubri_opamp\n.ends loubri\n",
         ".subckt loubri VDD VSS PD VREF\nXAMP VDD VSS B A GATE IB loubri_opamp\n.ends loubri\n",
+        ".subckt loubri VDD VSS PD VREF OUT\nXAMP VDD VSS B A GATE IB PD loubri_opamp\n.ends loubri\n",
+        ".subckt loubri VDD VSS PD VREF OUT\nXAMP VDD VSS B A GATE IB PD loubri_opamp\n"
+        "XBUF VDD VSS INB X OUT IB PD loubri_buffer\n.ends loubri\n",
         ".subckt loubri VDD VSS VREF\nR1 VREF VSS 1k\n.ends loubri\n",
     ],
 )
