@@ -200,6 +200,20 @@ def startup_records(folder, code, t_on, bias_peak=1.5):
     drop = 0.36 * (1 + (bias_peak - 1) * np.exp(-(((t - t_on) / 2e-6) ** 2)))
     wrdata(folder / f"supply_{code}.txt", t, 20e-6 + 20e-6 * (drop - 0.36), drop)
     wrdata(folder / f"pins_{code}.txt", t, *[np.full(n, level) for level in lines(code)], np.full(n, 1.8))
+    buffer_record(folder, f"vrefbuf_{code}", t, t_on + BUF_LAG, t_on + RELEASE_AFTER)
+
+
+# VREFBUF follows VREF this much later; the timer releases this long after VREF starts
+BUF_LAG = 1e-6
+RELEASE_AFTER = 40e-6
+
+
+def buffer_record(folder, name, t, t_on, release, t_hold=0.0):
+    """VREFBUF charging with TAU from t_on, HOLD on the supply from t_hold to the release."""
+    vdd = 1.8 * np.clip(t / 10e-6, 0.0, 1.0)
+    vrefbuf = np.where(t < t_on, 0.0, 0.75 * (1 - np.exp(-(t - t_on) / TAU)))
+    hold = np.where((t >= t_hold) & (t < release), vdd, 0.0)
+    wrdata(folder / f"{name}.txt", t, vrefbuf, hold, vdd)
 
 
 @pytest.fixture
@@ -229,6 +243,43 @@ def test_startup_worst_code(run_env, capsys, order):
     assert found["vref_peak_v"] == pytest.approx(0.75, rel=1e-3)
     assert found["mbias_peak_ratio"] == pytest.approx(2.1, rel=1e-3)
     assert found["idd_peak_ua"] == pytest.approx(20 + 20 * 0.36 * 1.1, rel=1e-3)
+    # VREFBUF: the worst code's settling, the timer's release and its margin over VREF's settling
+    assert found["settle_buf_us"] == pytest.approx((12e-6 + BUF_LAG + TAU * math.log(100)) * 1e6, rel=1e-3)
+    assert found["release_code0_us"] == pytest.approx((6e-6 + RELEASE_AFTER) * 1e6, rel=1e-3)
+    assert found["release_margin_us"] == pytest.approx((RELEASE_AFTER - TAU * math.log(100)) * 1e6, rel=1e-3)
+
+
+def test_startup_release_before_vref_settles_shows_negative_margin(run_env, capsys):
+    startup_records(run_env, 31, 10e-6)
+    t, _ = settle.read(run_env, "vref_31", ["vref"])
+    buffer_record(run_env, "vrefbuf_31", t, 10e-6 + BUF_LAG, 12e-6)
+    settle.main(["startup", "--codes", "31"])
+    # the release is read between two samples, 0.05 us apart
+    assert figures(capsys.readouterr().out)["release_margin_us"] == pytest.approx((2e-6 - TAU * math.log(100)) * 1e6, abs=0.06)
+
+
+def test_hold_release_known_answer():
+    t = np.linspace(0, 100e-6, 1001)
+    vdd = np.full(t.size, 1.8)
+    hold = np.where(t < 50.05e-6, 1.8, 0.0)
+    assert settle.hold_release(t, hold, vdd) == pytest.approx(50.05e-6, abs=0.1e-6)
+
+
+@pytest.mark.parametrize("bounce", [True, False])
+def test_hold_release_not_one_release_fails(bounce):
+    t = np.linspace(0, 100e-6, 1001)
+    vdd = np.full(t.size, 1.8)
+    # two falls, or a fall then a rise again
+    hold = np.where((t < 30e-6) | ((t > 60e-6) & (t < 80e-6) if bounce else (t > 60e-6)), 1.8, 0.0)
+    with pytest.raises(MeasurementError):
+        settle.hold_release(t, hold, vdd)
+
+
+def test_fine_settle_known_answer():
+    t = np.linspace(0, 200e-6, 20001)
+    v = 0.75 + 0.75e-3 * np.exp(-t / 10e-6)
+    # 0.1% to 0.01%: ln(10) time constants
+    assert settle.fine_settle(t, v, 0.0, 180e-6) == pytest.approx(10e-6 * math.log(10), rel=2e-3)
 
 
 def test_startup_supply_peak_skips_first_microsecond(run_env, capsys):
@@ -415,6 +466,11 @@ def powerdown_records(folder, name, code, rise, fall, t_end, delay, current=0.5e
     normal_window(folder, f"window_{name}", t)
     wrdata(folder / f"pd_{name}.txt", t, pin, gate, vdd, idd)
     wrdata(folder / f"pins_{name}.txt", t, *[np.full(n, level) for level in lines(code)], np.full(n, 1.8))
+    # VREFBUF as VREF, HOLD high from PD's rise to the release 40 us after the core restarts
+    vrefbuf = np.where(t < start, off, 0.75 + (v_start - 0.75) * np.exp(-(t - start) / TAU))
+    release = start + RELEASE_AFTER
+    hold_on = (t >= (rise if running else 0.0)) & (t < release)
+    wrdata(folder / f"vrefbuf_{name}.txt", t, vrefbuf, np.where(hold_on, vdd, 0.0), vdd)
     # time to the 1% band from PD's fall
     return delay + TAU * math.log((0.75 - v_start) / 0.0075)
 
@@ -442,6 +498,11 @@ def test_powerdown_known_answers(run_env, capsys, order):
     # the worst of the two codes, and a pulse that left VREF well above zero
     assert expected[63] > expected[0] and expected["pulse"] < 12e-6 + TAU * math.log(100)
     assert found["wake_vref_peak_v"] == pytest.approx(0.75, rel=1e-3)
+    # VREFBUF as VREF here; its release 40 us after the core restarts
+    assert found["wake_buf_us"] == pytest.approx(expected[63] * 1e6, rel=1e-3)
+    assert found["pulse_buf_us"] == pytest.approx(expected["pulse"] * 1e6, rel=1e-3)
+    assert found["wake_release_margin_us"] > 0
+    assert found["pd_vrefbuf_mv"] < 1
 
 
 def test_powerdown_pulse_that_never_reached_the_core_fails(run_env):
