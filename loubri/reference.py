@@ -89,6 +89,8 @@ CL VREF 0 0.5p
 {analysis.get('netlist', '')}
 * ppm-level figures: the default reltol leaves 0.1% in every DC point
 .option reltol=1e-5
+* solver: KLU, under half the time of the default one
+.option klu
 
 .control
 set num_threads=1
