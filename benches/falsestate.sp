@@ -66,6 +66,9 @@ XH2 XDUT.GATE H2 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=
 * zero state: to the supply
 XH3 VDD H3 XDUT.GATE VDD sky130_fd_pr__pfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* solver: KLU, under half the time at 125 C, where the zero state's ramp is slow
+.option klu
+
 * RUNS
 * each state with the start-up cell to 100 us after release, then without it to 55 us after
 .control
