@@ -49,6 +49,9 @@ CL VREF 0 0.5p
 Vprobe GDRIVE GATE dc 0 ac 1
 Iprobe 0 GATE dc 0 ac 0
 
+* solver: KLU, about half the time of the default one
+.option klu
+
 .control
 set num_threads=1
 set temp={temp}
