@@ -69,6 +69,9 @@ Iprobe 0 GATE dc 0 ac 0
 Vbprobe BFB VREFBUF dc 0 ac 0
 Ibprobe 0 VREFBUF dc 0 ac 0
 
+* solver: KLU, about half the time of the default one
+.option klu
+
 .control
 set num_threads=1
 set temp={temp}
