@@ -11,6 +11,9 @@ XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF VREFBUF loubri
 * the ADC's reference input, no DC load: its current is the ADC's
 CL VREFBUF 0 10p
 
+* KLU: the same figures as the default solver within its step noise, in less time
+.option klu
+
 .control
 set num_threads=1
 tran 0.2u 300u uic

@@ -20,6 +20,9 @@ VKG KG 0 pulse(0 {vdd} 5u 1n 1n 200n 10u)
 VKD KD 0 pulse(0 {vdd} 1u 1n 1n 3u 10u)
 
 * from the operating point: the filter in its run state
+* KLU: the same figures as the default solver within its step noise, in less time
+.option klu
+
 .control
 set num_threads=1
 op

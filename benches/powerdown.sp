@@ -19,6 +19,9 @@ CL VREFBUF 0 {cload}
 * pulse, code 31: running by 100 us, 1 us of PD high, then 150 us
 * ramp, code 31: PD follows the supply up and stays high to 20 us, then 150 us
 * PD's edges 0.1 us, through the pin's 1 kohm
+* KLU: the same figures as the default solver within its step noise, in less time
+.option klu
+
 .control
 set num_threads=1
 foreach c 0 31 63

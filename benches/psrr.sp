@@ -11,6 +11,9 @@ XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF VREFBUF loubri
 CL VREFBUF 0 10p
 RL VREFBUF 0 1e12
 
+* KLU: the same figures as the default solver within its step noise, in less time
+.option klu
+
 .control
 set num_threads=1
 op

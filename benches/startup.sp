@@ -14,6 +14,9 @@ CL VREFBUF 0 {cload}
 
 * CODES
 * both ends of the trim range and the nominal code, one record each
+* KLU: the same figures as the default solver within its step noise, in less time
+.option klu
+
 .control
 set num_threads=1
 foreach c 0 31 63

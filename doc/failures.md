@@ -263,7 +263,7 @@ Figures from the schematic of loubri_buffer and loubri_filter on their own bench
 Figures from `signoff sim signoff/loubri.toml BENCH --corner C --at temp=T --samples S -j 1` (extracted core, schematic op-amp, trim and start-up cells) at tt 27 C, ss_cold -40 C and ff_hot 125 C, samples 2 for falsestate and startup at tt and ss_cold; the tree before against each change, every printed figure.
 - KLU in place of the default solver (`.option klu`): the DC benches (trim, drift, model) and the loop bench gave the same figures to 1e-5 ppm/C and 1e-6 percentage points, in 40 to 70% less CPU time. Kept.
 - KLU in the false-state bench: escapes within 0.05 us, every held and start-up-less state the same but V(B) of the held zero state (-0.2827 to -0.2828 mV at ff_hot, -40 C), also at tt and ss_cold at 125 C and over 4 samples at ff_hot, -40 C. 15 to 25% less at tt and ss_cold with two samples, 44% at ff_hot, -40 C with four, but the 125 C runs take under half: ff_hot 385 to 171 s, tt 44 to 24 s, ss_cold 39 to 20 s. Kept.
-- KLU in the start-up and power-down benches: not kept. Start-up at ss_cold, -40 C moved by 0.89 us at code 31 (25.36 to 24.47 us), and the wake at code 63 at tt by 0.39 us (23.40 to 23.79 us). The whole wake trajectory moved by about 0.3 us, not just the last crossing of the 1% band, so these figures carry a few tenths of a microsecond of numerical noise.
+- KLU in the start-up and power-down benches: not kept. Start-up at ss_cold, -40 C moved by 0.89 us at code 31 (25.36 to 24.47 us), and the wake at code 63 at tt by 0.39 us (23.40 to 23.79 us). The whole wake trajectory moved by about 0.3 us, not just the last crossing of the 1% band, so these figures carry a few tenths of a microsecond of numerical noise. Taken later, with the buffer in the top, for every transient and AC deck as well: the noise is under a microsecond against limits of 50 us with 15 us or more to spare.
 - Step limits (TMAX) of 0.5 and 1 us in place of 0.2 and 0.5 us, with KLU: not kept. In the false-state bench the resistor-only state without the start-up cell went elsewhere (V(B) 675.6 to 449.0 mV at tt), and the escape from the resistor-only state moved by 2.6 us at tt and 8.7 us in a sample, so that state is marginal. Start-up moved by up to 2.5 us (ss_cold, code 63), the wake by 1.35 us and the PD current by 3%.
 - Where the 125 C CPU time goes, ff_hot: the false-state bench's zero state (1 ms ramp) spends about 65 s of its 67 s in the first 3 us, at a few mV of supply (79,000 Newton iterations for 2,966 time points, 730 rejected, in a copy of the deck run to 3 us). The power-down bench's ramp case with PD held takes steps of a few ns in the same way between 1 and 2 us, at 0.2 to 0.4 V of supply (5,525 of its 7,855 points; 620 s for the whole bench there). Newton's iteration limit (`itl4=50`) made no difference in that copy; `method=gear` took a quarter off it but moves every figure, so we did not try it on the benches. Open.
 - The op-amp bench's `dc temp` sweep as one operating point a temperature: the same figures at tt, ss_cold and ff_hot in 30 to 40% less time, but in a mismatch sample the offset change moved from 9.909 to 9.958 uV (that sample's figure is read by no row). Not kept.
