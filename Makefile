@@ -1,9 +1,9 @@
 CONFIG := signoff/loubri.toml
 CORE_CONFIG := signoff/loubri_core.toml
-BENCHES := drift trim psrr idd startup loop opamp falsestate powerdown model noise
+BENCHES := drift trim psrr idd startup loop opamp falsestate powerdown model noise kick
 CROSSING_CONFIG := crossings/crossings.toml
 CROSSINGS := ss_cold_hv ff_hot_lv ss_low_rc ff_high_rc sf_hot_lv sf_cold_hv fs_cold_lv fs_hot_hv
-CROSSING_BENCHES := opamp idd psrr startup loop falsestate powerdown drift trim model
+CROSSING_BENCHES := opamp idd psrr startup loop falsestate powerdown drift trim model noise kick
 # simulations at a time
 CROSSING_JOBS ?= 2
 PYTHON ?= python3

@@ -32,7 +32,7 @@ ac dec 20 10 100meg
 wrdata current_{code}.txt v(gate) i(Vprobe)"""
         )
     # the buffer's loop at the nominal code, with the ADC's 10 and 100 pF
-    runs.append("alter Iprobe ac = 0\nalterparam code = 31\nreset\nop")
+    runs.append("alterparam code = 31\nreset\nop\n* reset restores the deck's sources: the op-amp probe off\nalter Vprobe ac = 0\nalter Iprobe ac = 0")
     for load in LOADS:
         runs.append(
             f"""alter CL = {load}p

@@ -15,8 +15,6 @@ CL VREFBUF 0 10p
 IRN 0 RN dc 10u ac 1
 XRN RN 0 0 sky130_fd_pr__res_high_po w=1 l=30
 
-* KLU: the same figures as the default solver within its step noise, in less time
-.option klu
 
 .control
 set num_threads=1

@@ -65,6 +65,43 @@ def samples():
     figure.savefig(os.path.join(OUT, "samples.png"))
 
 
+def noise():
+    """Noise spectra at VREF and VREFBUF, typical corner, 27 C, from the noise bench."""
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    folder = os.path.join(RUN, "noise", "tt_temp_27")
+    for name, label in (("vref", "VREF"), ("vrefbuf", "VREFBUF, filter in its run state")):
+        freq, data = ngspice.read_wrdata(os.path.join(folder, f"spectrum_{name}.txt"), ["density"])
+        axis.loglog(freq, data["density"] * 1e9, label=label)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("noise density (nV/rtHz)")
+    axis.set_title("Output noise, typical corner, 27 C (noise bench)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, "noise.png"))
+
+
+def startup_buffered():
+    """VREF and VREFBUF from the supply ramp to past the timer's release, code 31."""
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for corner, temp in (("ff_hot", -40), ("tt", 27), ("ss_cold", 125)):
+        folder = os.path.join(RUN, "startup", f"{corner}_temp_{temp}")
+        t, data = ngspice.read_wrdata(os.path.join(folder, "vrefbuf_31.txt"), ["vrefbuf", "hold", "vdd"])
+        line = axis.plot(t * 1e6, data["vrefbuf"], label=f"VREFBUF, {corner}, {temp} C", linewidth=1)[0]
+        t_v, vref = ngspice.read_wrdata(os.path.join(folder, "vref_31.txt"), ["vref"])
+        axis.plot(t_v * 1e6, vref["vref"], linestyle=":", color=line.get_color(), linewidth=1)
+        release = t[np.flatnonzero((data["hold"][:-1] > data["vdd"][:-1] / 2) & (data["hold"][1:] <= data["vdd"][1:] / 2))]
+        for instant in release:
+            axis.axvline(instant * 1e6, color=line.get_color(), alpha=0.4, linewidth=0.8)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("V")
+    axis.set_title("Start-up at VREFBUF (solid), VREF (dotted), timer release (bar), code 31, 10 pF", fontsize=8)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, "startup_vrefbuf.png"))
+
+
 def psrr():
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner in ("tt", "ss_cold", "ff_hot"):
@@ -87,3 +124,5 @@ if __name__ == "__main__":
     samples()
     psrr()
     startup()
+    noise()
+    startup_buffered()
