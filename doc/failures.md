@@ -258,3 +258,46 @@ Figures from the schematic of loubri_buffer and loubri_filter on their own bench
 - Seen (throw-away deck, S swept): the first Schmitt trigger on S fell at 0.27 to 0.35 V and rose at 0.94 to 1.09 V, so S's rest at 0.27 V was marginal and its 0.73 V return never reset the timer.
 - Fix: weaker hysteresis: falls at 0.34 to 0.48 V, rises at 0.59 to 0.73 V over the three corners and -40 to 125 C; the 0.73 V return resets the timer with as little as 4 mV to spare (ff_hot, -40 C), and the release comes 35.5 us or more after the last fall (ff_hot, -40 C).
 - A single L=20 um NMOS in its feedback failed the first time point of every transient from zero at ss, -40 C ("timestep too small"); two L=10 um in series pass.
+
+## Buffer, second pass
+Figures from the schematic of loubri_buffer on the design benches in signoff/loubri.toml, bias from the benches' copy of the core's output group; runs `signoff sim signoff/loubri.toml BENCH --corner C --samples 0 --at temp=-40,27,125 -j 1` at tt, ss_cold and ff_hot, with the cell's sizes changed between runs. A kick time is the worse of the three temperatures unless one is named.
+
+### Where the kick's time went
+- Seen (buffer_kick, first cut): after the dip VREFBUF overshoots (1.3 mV at 100 pF, 9.5 mV at 10 pF, ss_cold, 125 C) and decays with a time constant of 1.3 to 2.6 us.
+- Cause: with the zero, the loop's slow pole sits at 1/(Cx (Rz + 1/gm1)); at tt, 27 C the pair's gm1 is 14.3 uS, so 1/gm1 (70 kohm) adds to Rz (91 kohm) and the tail is about 2.2 us long. The follower's gm (104 uS at 4.8 uA) sets the pole at 100 pF (165 kHz), which keeps Cx and Rz large.
+
+### Cx and Rz again, with fifteen sink units
+- Tried, sink units on IB: Cx 72 um square and nine units: 7.5 us (tt, 125 C); 66 um and twelve units: 6.4 us; 60 um and fifteen units: the phase margin at 10 pF fell to 17 to 36 deg at -40 C. Dropped.
+
+### Sink gates coupled to VREFBUF
+- Tried: the sinks' gates (GS) on IB through a resistor and a MIM capacitor from VREFBUF onto GS, so that above the corner the sinks pull harder as VREFBUF rises and the output conductance adds the sinks' gm (89 uS at tt, 27 C) to the follower's, for no current.
+- An NMOS at VDD's gate (W/L 0.42/20) as the resistor: the bench's operating point failed at ss_cold ("timestep too small", NaN on the bias line). Forty res_high_po units (0.4 Mohm) in its place converge.
+- With Cx and Rz of the first cut (Cc 5 pF, thirteen sinks): 7.3 us at tt, 27 C, worse, as the slow pole did not move. Retuned (Cc 10 pF): six tail units with Cx 60 um and seven units gave 4.9 (ss_cold) to 6.4 us (tt), but the ac bench's offset at ff_hot went from 9.5 uV at -40 C to 38.7 uV at 125 C, a change of 29 uV, as in the first cut; dropped. Four tail units, fifteen sink units, Cx 52 um and thirteen units: 5.3 us (ss_cold, 125 C); Cx 48 um and fifteen units: 4.7 and 4.9 us at worst. Kept.
+
+### Start-up with the coupled sink
+- Seen (buffer_startup, ss_cold, -40 C): 71.8 us to 1% against 38.1 us for the first cut.
+- Cause: on a slow rise of VREFBUF the capacitor lifts GS by R Cc dV/dt (62 mV), the sinks draw about 25 uA, the follower's current stops at the same 25 uA in its series PD switch (W=4 um), and VREFBUF climbs at 13 mV/us.
+- Tried: ten and twenty resistor units: 47.4 and 56.5 us. A PMOS clamp on GS (W=20 um, L=0.5 um) driven from a comparison of a quarter unit on GS against 1.5 quarter units: 47.8 us; at W=100 um: 50.0 us, as X now ran to the rail (1.45 V) and VREFBUF overshot to 0.81 V. An inverter from the comparison onto an NMOS pull-down latched: 89.5 us at tt, 27 C, and the kick never settled at tt, -40 C. The comparison's excess mirrored onto an NMOS pull-down, with a second clamp for GS falling: 44.7 us, 34.5 us with the wider PD switch below, but the phase margin at 100 pF fell to 33 and 31 deg at tt and ff_hot, 125 C, and the supply current with PD high reached 414 and 554 nA there; dropped. The second clamp alone moved 48.1 us to 45.7 us. The PD switch at W=12 um alone: 42.8 us.
+- Kept: the simple PMOS clamp and the PD switch at W=12 um: 32.9 to 33.9 us over the three corners and temperatures.
+
+### Offset change at ff_hot, again
+- Tried (buffer_offset, ff_hot): the NMOS cascode's bias stack at L=12 um: 24.5 uV; at L=20 plus 10 um in series: 31.4 uV; its PMOS source at W=1.5 um in place of 2: 22.6 uV; X's PD switch at L=16 um: 22.8 uV. Against 22.7 uV kept. Not met by 2.7 uV.
+
+### Result
+Runs `signoff sim signoff/loubri.toml BENCH --corner C --samples 0 --at temp=-40,27,125 -j 1`, BENCH buffer_kick, buffer_ac, buffer_noise, buffer_startup, buffer_idd, buffer_offset; kick in us, phase margin in deg, PSRR in dB, noise in uV (own, 1 kHz to 100 kHz), capacitance on VREF in pF (hold state).
+
+| corner | T (C) | kick 10 pF | kick 100 pF | PM 10 pF | PM 100 pF | PSRR DC | PSRR 100 kHz | noise | C on VREF | start-up to 1% (us) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 2.75 | 2.68 | 101.9 | 73.9 | 86.9 | 57.0 | 22.1 | 1.37 | 33.7 |
+| tt | 27 | 1.14 | 3.16 | 97.8 | 71.5 | 88.3 | 55.3 | 27.1 | 1.36 | 33.6 |
+| tt | 125 | 3.45 | 3.89 | 93.0 | 67.9 | 89.2 | 52.8 | 34.6 | 1.34 | 33.2 |
+| ss_cold | -40 | 2.93 | 3.31 | 105.5 | 78.0 | 85.4 | 53.9 | 21.5 | 1.46 | 33.8 |
+| ss_cold | 27 | 1.22 | 3.83 | 101.3 | 75.6 | 86.6 | 52.2 | 26.4 | 1.45 | 33.9 |
+| ss_cold | 125 | 4.02 | 4.70 | 96.3 | 72.0 | 87.6 | 49.9 | 33.9 | 1.44 | 33.5 |
+| ff_hot | -40 | 2.42 | 2.18 | 98.5 | 69.7 | 87.6 | 59.9 | 22.7 | 1.29 | 33.5 |
+| ff_hot | 27 | 1.48 | 2.59 | 94.4 | 67.3 | 89.0 | 58.4 | 27.7 | 1.28 | 33.4 |
+| ff_hot | 125 | 2.89 | 4.87 | 89.6 | 63.6 | 89.6 | 55.9 | 35.3 | 1.26 | 32.9 |
+
+- Load regulation 1.9 to 4.1 uV. Offset change from -40 to 125 C: 15.9 uV (tt), 16.4 uV (ss_cold), 22.7 uV (ff_hot), not met at ff_hot. Offset sigma over 20 samples at tt, 27 C: 210 uV (`--samples 20`).
+- Supply current with the filter (buffer_idd): 8.12 uA at tt, 27 C (7.30 uA in the first cut), 6.80 to 9.72 uA over the corners; with PD high 0.86 nA at tt, 27 C (0.59 nA in the first cut), 28 nA at ff_hot, 125 C.
+- Kick within 5 us everywhere, 4.87 us at worst (ff_hot, 125 C, 100 pF), so the 4.2 us aim is missed. The noise and the capacitance on VREF did not move (26.7 uV and 1.38 pF at tt, 27 C with the first-cut cell on the same bench): both still miss their aims.
