@@ -126,9 +126,9 @@ XMCP N PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=8 nf=1 ad=0.435 as=0.435 p
 XMCL VSS N GS VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * COMPENSATION
-* dominant pole at X, about 4.8 pF to VSS: X stays still when VDD moves
-XCX XZ VSS sky130_fd_pr__cap_mim_m3_1 w=48 l=48
-* fifteen units, about 150 kohm: zero near 220 kHz; Cx (Rz + 1/gm1) sets the kick's slow tail
+* dominant pole at X, about 4.4 pF to VSS: X stays still when VDD moves
+XCX XZ VSS sky130_fd_pr__cap_mim_m3_1 w=46 l=46
+* seventeen units, about 170 kohm: zero near 210 kHz; Cx (Rz + 1/gm1) sets the kick's slow tail
 XRZ1 X XZ1 VSS sky130_fd_pr__res_high_po w=1 l=30
 XRZ2 XZ1 XZ2 VSS sky130_fd_pr__res_high_po w=1 l=30
 XRZ3 XZ2 XZ3 VSS sky130_fd_pr__res_high_po w=1 l=30
@@ -143,7 +143,9 @@ XRZ11 XZ10 XZ11 VSS sky130_fd_pr__res_high_po w=1 l=30
 XRZ12 XZ11 XZ12 VSS sky130_fd_pr__res_high_po w=1 l=30
 XRZ13 XZ12 XZ13 VSS sky130_fd_pr__res_high_po w=1 l=30
 XRZ14 XZ13 XZ14 VSS sky130_fd_pr__res_high_po w=1 l=30
-XRZ15 XZ14 XZ VSS sky130_fd_pr__res_high_po w=1 l=30
+XRZ15 XZ14 XZ15 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRZ16 XZ15 XZ16 VSS sky130_fd_pr__res_high_po w=1 l=30
+XRZ17 XZ16 XZ VSS sky130_fd_pr__res_high_po w=1 l=30
 
 * POWER-DOWN
 XPN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -272,7 +272,7 @@ Figures from the schematic of loubri_buffer on the design benches in signoff/lou
 ### Sink gates coupled to VREFBUF
 - Tried: the sinks' gates (GS) on IB through a resistor and a MIM capacitor from VREFBUF onto GS, so that above the corner the sinks pull harder as VREFBUF rises and the output conductance adds the sinks' gm (89 uS at tt, 27 C) to the follower's, for no current.
 - An NMOS at VDD's gate (W/L 0.42/20) as the resistor: the bench's operating point failed at ss_cold ("timestep too small", NaN on the bias line). Forty res_high_po units (0.4 Mohm) in its place converge.
-- With Cx and Rz of the first cut (Cc 5 pF, thirteen sinks): 7.3 us at tt, 27 C, worse, as the slow pole did not move. Retuned (Cc 10 pF): six tail units with Cx 60 um and seven units gave 4.9 (ss_cold) to 6.4 us (tt), but the ac bench's offset at ff_hot went from 9.5 uV at -40 C to 38.7 uV at 125 C, a change of 29 uV, as in the first cut; dropped. Four tail units, fifteen sink units, Cx 52 um and thirteen units: 5.3 us (ss_cold, 125 C); Cx 48 um and fifteen units: 4.7 and 4.9 us at worst. Kept.
+- With Cx and Rz of the first cut (Cc 5 pF, thirteen sinks): 7.3 us at tt, 27 C, worse, as the slow pole did not move. Retuned (Cc 10 pF): six tail units with Cx 60 um and seven units gave 4.9 (ss_cold) to 6.4 us (tt), but the ac bench's offset at ff_hot went from 9.5 uV at -40 C to 38.7 uV at 125 C, a change of 29 uV, as in the first cut; dropped. Four tail units, fifteen sink units, Cx 52 um and thirteen units: 5.3 us (ss_cold, 125 C); Cx 48 um and fifteen units: 4.7 and 4.9 us at worst. With the start-up fixes below: Cx 44 um and seventeen units, 4.65 us (phase margin 62.5 deg at 100 pF); 46 um and nineteen units, 5.8 us at 10 pF (ff_hot, -40 C), the jump of X through the larger Rz; 46 um and seventeen units, 4.49 us. Kept.
 
 ### Start-up with the coupled sink
 - Seen (buffer_startup, ss_cold, -40 C): 71.8 us to 1% against 38.1 us for the first cut.
@@ -288,16 +288,16 @@ Runs `signoff sim signoff/loubri.toml BENCH --corner C --samples 0 --at temp=-40
 
 | corner | T (C) | kick 10 pF | kick 100 pF | PM 10 pF | PM 100 pF | PSRR DC | PSRR 100 kHz | noise | C on VREF | start-up to 1% (us) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 2.75 | 2.68 | 101.9 | 73.9 | 86.9 | 57.0 | 22.1 | 1.37 | 33.7 |
-| tt | 27 | 1.14 | 3.16 | 97.8 | 71.5 | 88.3 | 55.3 | 27.1 | 1.36 | 33.6 |
-| tt | 125 | 3.45 | 3.89 | 93.0 | 67.9 | 89.2 | 52.8 | 34.6 | 1.34 | 33.2 |
-| ss_cold | -40 | 2.93 | 3.31 | 105.5 | 78.0 | 85.4 | 53.9 | 21.5 | 1.46 | 33.8 |
-| ss_cold | 27 | 1.22 | 3.83 | 101.3 | 75.6 | 86.6 | 52.2 | 26.4 | 1.45 | 33.9 |
-| ss_cold | 125 | 4.02 | 4.70 | 96.3 | 72.0 | 87.6 | 49.9 | 33.9 | 1.44 | 33.5 |
-| ff_hot | -40 | 2.42 | 2.18 | 98.5 | 69.7 | 87.6 | 59.9 | 22.7 | 1.29 | 33.5 |
-| ff_hot | 27 | 1.48 | 2.59 | 94.4 | 67.3 | 89.0 | 58.4 | 27.7 | 1.28 | 33.4 |
-| ff_hot | 125 | 2.89 | 4.87 | 89.6 | 63.6 | 89.6 | 55.9 | 35.3 | 1.26 | 32.9 |
+| tt | -40 | 3.24 | 2.56 | 105.2 | 74.6 | 86.9 | 57.3 | 22.0 | 1.37 | 33.7 |
+| tt | 27 | 2.78 | 3.01 | 100.9 | 72.4 | 88.3 | 55.6 | 27.1 | 1.36 | 33.6 |
+| tt | 125 | 2.98 | 3.70 | 95.7 | 68.8 | 89.2 | 53.1 | 34.6 | 1.34 | 33.2 |
+| ss_cold | -40 | 3.68 | 3.16 | 108.3 | 78.3 | 85.4 | 54.1 | 21.5 | 1.46 | 33.9 |
+| ss_cold | 27 | 2.82 | 3.66 | 104.2 | 76.4 | 86.6 | 52.4 | 26.5 | 1.45 | 33.9 |
+| ss_cold | 125 | 3.34 | 4.47 | 99.0 | 72.9 | 87.6 | 50.0 | 34.0 | 1.44 | 33.5 |
+| ff_hot | -40 | 2.67 | 2.08 | 102.1 | 70.7 | 87.6 | 60.2 | 22.7 | 1.29 | 33.5 |
+| ff_hot | 27 | 2.52 | 2.46 | 97.7 | 68.4 | 89.0 | 58.7 | 27.6 | 1.27 | 33.4 |
+| ff_hot | 125 | 2.60 | 4.49 | 92.4 | 64.6 | 89.6 | 56.2 | 35.2 | 1.26 | 32.9 |
 
-- Load regulation 1.9 to 4.1 uV. Offset change from -40 to 125 C: 15.9 uV (tt), 16.4 uV (ss_cold), 22.7 uV (ff_hot), not met at ff_hot. Offset sigma over 20 samples at tt, 27 C: 210 uV (`--samples 20`).
-- Supply current with the filter (buffer_idd): 8.12 uA at tt, 27 C (7.30 uA in the first cut), 6.80 to 9.72 uA over the corners; with PD high 0.86 nA at tt, 27 C (0.59 nA in the first cut), 28 nA at ff_hot, 125 C.
-- Kick within 5 us everywhere, 4.87 us at worst (ff_hot, 125 C, 100 pF), so the 4.2 us aim is missed. The noise and the capacitance on VREF did not move (26.7 uV and 1.38 pF at tt, 27 C with the first-cut cell on the same bench): both still miss their aims.
+- Load regulation 1.9 to 4.1 uV. The planted fault buffer_zero_shorted (X's capacitor on X) gives 31 to 38 deg at 100 pF. Offset change from -40 to 125 C: 15.9 uV (tt), 16.4 uV (ss_cold), 22.7 uV (ff_hot), not met at ff_hot. Offset sigma over 20 samples at tt, 27 C: 210 uV (`--samples 20`).
+- Supply current with the filter (buffer_idd): 8.12 uA at tt, 27 C (7.30 uA in the first cut), 6.80 to 9.72 uA over the corners; with PD high 0.87 nA at tt, 27 C (0.59 nA in the first cut), 28 nA at ff_hot, 125 C.
+- Kick within 5 us everywhere, 4.49 us at worst (ff_hot, 125 C, 100 pF; 4.47 us at ss_cold, 125 C), so the 4.2 us aim is missed. The noise and the capacitance on VREF did not move (26.7 uV and 1.38 pF at tt, 27 C with the first-cut cell on the same bench): both still miss their aims.
