@@ -13,8 +13,9 @@ CODES = 64
 NOMINAL_CODE = 31
 T_TRIM = 27.0
 T_LO, T_HI, T_STEP = -40.0, 125.0, 5.0
-# design supply current: the normal-state window allows twice this
-IDD_NOMINAL = 22e-6
+# design supply current, the buffer on (36 uA at tt, about 47 uA at ff_hot): the normal-state
+# window allows twice this, under the 94 to 100 uA of the GATE-low state
+IDD_NOMINAL = 30e-6
 
 # unit counts of the core strings, for the mirror ratio from node voltages
 UNITS_R0, UNITS_RD, UNITS_RP, UNITS_ROUT = 30.0, 4.0, 6.25, 21.0
