@@ -260,17 +260,19 @@ def temperature_legs(temps, start=T_TRIM, reach=NODESET_REACH):
     return legs
 
 
-def temperature_sweep(run, vdd, code, nodes, step=T_STEP, name="temperature", table="sweep.txt"):
+def temperature_sweep(run, vdd, code, nodes, step=T_STEP, name="temperature", table="sweep.txt", solved=None):
     """VREF from -40 to 125 C at one code, one DC point a temperature.
 
     A point more than about 20 C from its .nodeset's temperature falls back to gmin and
     source stepping, which the buffer's filter and timer can defeat; the sweep walks out
     from the 27 C nodes in legs of one deck each, every leg from the last point of the
-    one before. The decks are name_legK.sp, and the whole sweep goes to table.
+    one before. The decks are name_legK.sp, and the whole sweep goes to table. A dict passed
+    as solved gets the nodes of each leg's last point by its temperature.
     """
     temps = np.arange(T_LO, T_HI + step / 2, step)
     index = {float(temp): k for k, temp in enumerate(temps)}
-    solved = {T_TRIM: nodes}
+    solved = {} if solved is None else solved
+    solved[T_TRIM] = nodes
     for leg_number, (origin, leg) in enumerate(temperature_legs(temps)):
         lines = []
         for temp in leg:
@@ -352,26 +354,31 @@ MSB_CODES = (31, 32)
 def trim_over_temperature(run, vdd, nodes, codes, sweep, step=T_STEP):
     """The code sweep at -40 and 125 C and the drift at codes 31 and 32, against the 27 C sweep.
 
-    Each sweep starts from a point solved from scratch at its own temperature.
+    Each code sweep starts from the nominal code's point at its temperature, reached in legs from 27 C.
     Figures: steps the wrong way at each end, the worst step against its 27 C size
     times T/T27 (kelvin), the largest switch drop at -40 C and the last code, and
     the box drift at codes 31 and 32, each against its own 27 C value.
     """
     figures = {}
+    # the drift at codes 31 and 32; the nominal code's sweep leaves its nodes at -40 and 125 C,
+    # where a point from scratch can fail to converge with the buffer's filter and timer
+    ends = {}
+    for code in MSB_CODES:
+        temps, data = temperature_sweep(run, vdd, code, nodes, step, f"temperature_code{code}", f"sweep_code{code}_temperature.txt",
+                                        solved=ends if code == NOMINAL_CODE else None)
+        v_27 = float(sweep["vref"][list(codes).index(code)])
+        figures[f"drift_code{code}_ppm_per_c"] = measure.box_drift_ppm_per_c(temps, data["vref"], v_27, T_LO, T_HI)
     ptat_errors = []
     for temp, end in ((T_LO, "cold"), (T_HI, "hot")):
-        _, start_nodes = operating_point(run, vdd, NOMINAL_CODE, temp)
-        codes_t, sweep_t = code_sweep(run, vdd, start_nodes, temp, drops=temp == T_LO)
+        if temp not in ends:
+            raise measure.MeasurementError(f"no nodes at {temp:g} C from the code {NOMINAL_CODE} sweep")
+        codes_t, sweep_t = code_sweep(run, vdd, ends[temp], temp, drops=temp == T_LO)
         steps = measure.trim_steps(codes_t, sweep_t["vref"], TARGET_V)
         figures[f"wrong_steps_{end}"] = steps["wrong_steps"]
         ptat_errors.append(measure.step_ptat_error_pct(codes, sweep["vref"], codes_t, sweep_t["vref"], temp, T_TRIM))
         if temp == T_LO:
             figures["switch_drop_cold_mv"] = max(abs(float(sweep_t[name][0])) for name in DROPS) * 1e3
     figures["step_ptat_error_pct"] = max(ptat_errors)
-    for code in MSB_CODES:
-        temps, data = temperature_sweep(run, vdd, code, nodes, step, f"temperature_code{code}", f"sweep_code{code}_temperature.txt")
-        v_27 = float(sweep["vref"][list(codes).index(code)])
-        figures[f"drift_code{code}_ppm_per_c"] = measure.box_drift_ppm_per_c(temps, data["vref"], v_27, T_LO, T_HI)
     return figures
 
 
