@@ -10,7 +10,7 @@ CODES = (0, 24, 31, 63)
 LOADS = (10, 100)
 
 
-def deck(run, temp):
+def deck(run, temp, nodeset=""):
     """Tian's probe between the op-amp output and GATE, in the top taken from its cell file."""
     runs = []
     for code in CODES:
@@ -62,6 +62,10 @@ XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF VREFBUF GDRIVE GATE BFB l
 * the ADC's reference input
 CL VREFBUF 0 10p
 
+* START
+* every operating point from the nominal code's nodes at this temperature: a point from scratch
+* can fail to converge with the buffer's filter and timer when cold
+{nodeset}
 * PROBES
 Vprobe GDRIVE GATE dc 0 ac 1
 Iprobe 0 GATE dc 0 ac 0
@@ -84,8 +88,10 @@ set temp={temp}
 def main():
     run = reference.Run()
     temp = float(os.environ["SIGNOFF_TEMP"])
+    _, nodes = reference.operating_point(run, run.vdd, reference.NOMINAL_CODE)
+    nodes = reference.nodes_at(run, run.vdd, reference.NOMINAL_CODE, nodes, temp)
     path = run.folder / "loop.sp"
-    path.write_text(deck(run, temp))
+    path.write_text(deck(run, temp, reference.loop_nodeset(nodes)))
     ngspice.run(path, run.folder)
     for code in CODES:
         reference.check_window_file(run.folder / f"window_{code}.txt", temp)

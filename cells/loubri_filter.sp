@@ -99,14 +99,13 @@ XS3 FN HOLD INB OUT sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 p
 
 * DETECTOR INVERTER
 * S rests at 0.27 to 0.33 V with the core running, near 0.73 V in the first dip, near VDD with it off
-* standard NMOS stack against a weak PMOS stack: trips at 0.47 to 0.60 V over the corners
+* one small lvt NMOS against a PMOS load with its gate on VSS: trips at 0.55 to 0.64 V over the corners
 * no hysteresis: S rests well clear of the trip, and one DC solution at every temperature
-* PD cuts the PMOS stack and holds SQ low: S climbs through the trip for milliseconds after PD rises
+* a gate of 0.2 um2 on S: a larger one slowed S's fall, and VREF overshot to 0.837 V at ff_hot, -40 C
+* PD cuts the load and holds SQ low; the load draws about 2 uA only while S is high
 XSP0 SP0 PD VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSP1 SP1 S SP0 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP2 SQ S SP1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN2 SQ S SN1 VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSN1 SN1 S VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSL SQ VSS SP0 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN SQ S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSQD SQ PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * SS high while S is high
 XSIN SS SQ VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -138,9 +137,7 @@ XHBP HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1 ad=0.2436 as=0.2
 * WIRES
 CW1 INB VSS 5f
 CW2 T VSS 5f
-CW3 SN1 VSS 2f
 CW14 SP0 VSS 2f
-CW4 SP1 VSS 2f
 CW5 SQ VSS 2f
 CW6 SS VSS 2f
 CW7 RSTB VSS 2f

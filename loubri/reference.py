@@ -173,15 +173,30 @@ def temperature_tag(temp):
     return f"_{temp:g}c".replace("-", "m")
 
 
-def operating_point(run, vdd, code, temp=T_TRIM):
-    """One DC point at a code, solved from scratch, so it shows where the start-up leaves it.
+def run_state_nodeset(vdd):
+    """.nodeset lines for the filter's logic in its run state and the buffer's nodes near 0.75 V.
 
-    Returns the point's figures and every node voltage, for a code sweep's .nodeset.
+    With the filter's timer and the buffer together, gmin and source stepping from nothing can
+    fail (a mismatch sample at tt, 27 C); these nodes set the timer's state, not the core's.
+    """
+    levels = {
+        "xdut.xfilt.hold": 0.0, "xdut.xfilt.holdb": vdd, "xdut.xfilt.t": 0.0, "xdut.xfilt.tq": vdd,
+        "xdut.xfilt.sq": vdd, "xdut.xfilt.ss": 0.0, "xdut.xfilt.rstb": vdd,
+        "xdut.xfilt.fn": TARGET_V, "xdut.inb": TARGET_V, "vrefbuf": TARGET_V,
+    }
+    return nodeset_lines(levels)
+
+
+def operating_point(run, vdd, code, temp=T_TRIM):
+    """One DC point at a code, the core solved from scratch, so it shows where the start-up leaves it.
+
+    The filter's logic starts from its run state (run_state_nodeset). Returns the point's
+    figures and every node voltage, for a code sweep's .nodeset.
     """
     name = f"code{code}{temperature_tag(temp)}"
     nodes = f"nodes{code}{temperature_tag(temp)}.txt"
     control = f"set temp={temp}\nop\n{save(f'{name}.txt')}\nset width=1000\nprint all > {nodes}"
-    analysis = {"title": f"code {code} at {temp:g} C", "code": code, "control": control}
+    analysis = {"title": f"code {code} at {temp:g} C", "code": code, "control": control, "netlist": run_state_nodeset(vdd)}
     ((_, data),) = simulate(run, name, vdd, analysis, [f"{name}.txt"])
     check_window(np.array([temp]), data, f"code {code} at {temp:g} C")
     path = run.folder / nodes
@@ -291,6 +306,39 @@ def temperature_sweep(run, vdd, code, nodes, step=T_STEP, name="temperature", ta
     rows = (" ".join(f"{t:.6e} {data[vector][k]:.10e}" for vector in VECTORS) for k, t in enumerate(temps))
     (run.folder / table).write_text("\n".join(rows) + "\n")
     return temps, data
+
+
+def nodes_at(run, vdd, code, nodes, temp, step=T_STEP, name="walk"):
+    """Every node at one temperature, walked out from the 27 C nodes in legs of 5 C points."""
+    temp = float(temp)
+    if temp == T_TRIM:
+        return dict(nodes)
+    direction = 1.0 if temp > T_TRIM else -1.0
+    points = list(np.arange(T_TRIM + direction * step, temp, direction * step)) + [temp]
+    solved = {T_TRIM: nodes}
+    for leg_number, (origin, leg) in enumerate(temperature_legs(points)):
+        lines = []
+        for k, point in enumerate(leg):
+            lines += [f"set temp={point:g}", "op", save(f"{name}{leg_number}_{k}.txt")]
+        lines += ["set width=1000", f"print all > {name}_nodes{leg_number}.txt"]
+        analysis = {"title": f"walk to {temp:g} C, code {code}, leg {leg_number}", "code": code,
+                    "netlist": nodeset_lines(solved[origin]), "control": "\n".join(lines)}
+        simulate(run, f"{name}_leg{leg_number}", vdd, analysis, [f"{name}{leg_number}_{k}.txt" for k in range(len(leg))])
+        solved[leg[-1]] = parse_nodes((run.folder / f"{name}_nodes{leg_number}.txt").read_text())
+    return solved[temp]
+
+
+def loop_nodeset(nodes):
+    """.nodeset lines for the loop bench's top: GATE and GDRIVE, VREFBUF and BFB are its nets there."""
+    renamed = {}
+    for name, value in nodes.items():
+        if name == "xdut.gate":
+            renamed["gate"] = renamed["gdrive"] = value
+        elif name == "vrefbuf":
+            renamed["vrefbuf"] = renamed["bfb"] = value
+        else:
+            renamed[name] = value
+    return nodeset_lines(renamed)
 
 
 def check_window(temps, data, where):

@@ -3,6 +3,7 @@ import numpy as np
 import pytest
 
 from loubri.ngspice import SimulationError
+from loubri import reference
 from loubri.measure import MeasurementError
 from loubri.reference import (
     UNITS_R0,
@@ -116,3 +117,33 @@ def test_model_code_miss_both_orders(sweep_code, model_code):
 def test_model_code_garbled_fail(codes, vrefs, sweep_code, model_code):
     with pytest.raises(MeasurementError):
         model_code_figures(codes, vrefs, sweep_code, model_code)
+
+
+# TEMPERATURE LEGS
+def test_temperature_legs_walk_out_from_27():
+    temps = np.arange(-40.0, 126.0, 5.0)
+    legs = reference.temperature_legs(temps)
+    # every temperature once, each leg within 20 C of its nodeset, each leg from the last point of the one before
+    walked = sorted(t for _, leg in legs for t in leg)
+    assert walked == sorted(temps.tolist())
+    for origin, leg in legs:
+        assert all(abs(t - origin) <= reference.NODESET_REACH for t in leg)
+    assert legs[0] == (27.0, [25.0, 20.0, 15.0, 10.0])
+    assert legs[1][0] == 10.0
+    assert (27.0, [30.0, 35.0, 40.0, 45.0]) in legs
+    assert legs[-1] == (105.0, [110.0, 115.0, 120.0, 125.0])
+
+
+@pytest.mark.parametrize("temps", [[], [30.0, 30.0], [27.0, 80.0]])
+def test_temperature_legs_bad_input_fails(temps):
+    # none, one twice, or a gap wider than the reach
+    with pytest.raises(MeasurementError):
+        reference.temperature_legs(temps)
+
+
+def test_loop_nodeset_renames_the_ports():
+    lines = reference.loop_nodeset({"xdut.gate": 0.7, "vrefbuf": 0.75, "xdut.a": 0.6}).splitlines()
+    assert ".nodeset v(gate)=0.7" in lines and ".nodeset v(gdrive)=0.7" in lines
+    assert ".nodeset v(bfb)=0.75" in lines and ".nodeset v(vrefbuf)=0.75" in lines
+    assert ".nodeset v(xdut.a)=0.6" in lines
+    assert not any("xdut.gate" in line for line in lines)

@@ -18,6 +18,12 @@ The technique follows "Physical design to verify theoretical 0.1 ppm/°C stabili
     TRIM[5:0] -> inverters -> each binary DAC group's drain into E1 (bit high) or to ground.
     PD high -> GATE to VDD, IB to VSS, the clamp's pull-down opened, start-up string and trim inverters cut.
 
+    VREF ──┬──────────── S1 ──┐                                MBUF (10u) on its own 48 units -> IBUF
+           └── RF ──┬── CF    ├── buffer, unity gain ──┬── VREFBUF
+                    ├─ S2 ────┼────────────────────────┘
+                    └─ S3 ────┘
+    S1, S2 closed until the timer ends (started by the detector's S), S3 after; PD high -> VREFBUF to VSS.
+
 VREF = Rout * IM, with IM = VT*ln(24)/RP + VBE2/R0 + (VBE2 - VBE1)/Rd. So a1 = -Rout/Rd, a2 = Rout*(1/R0 + 1/Rd) and the PTAT weight is Rout/RP. Every resistor is a count of one res_high_po unit (w = 1 um, l = 30 um, about 10.1 kohm), and every mirror and DAC ratio is a count of one pfet_01v8_lvt unit (W = 0.5 um, L = 8 um). Each mirror group, MBIAS and the DAC sit on their own string of resistor units from VDD (0.3 to 0.4 V), so that their ratios match and GATE follows VDD. The DAC's units are always on: the code only steers the binary groups (0.75, 1.5, 3, 6, 12 and 24 units) into Q1 or to ground, so the shared source node carries the same current at every code.
 
 ## Results
@@ -86,7 +92,8 @@ Design figures of the same run, held by the project's own rows:
 | VSS | supply | ground |
 | TRIM0 to TRIM5 | input | static trim code, TRIM5 the MSB, CMOS levels of the VDD domain into one inverter each; nominal code 31 |
 | PD | input | power-down, high: everything off, VREF falls to 0 V; a static CMOS level of the VDD domain into the gates of two inverters and the power-down switches; must not float (tie it to VSS where unused) |
-| VREF | output | 0.75 V after trim, 14 pF on chip, about 212 kohm source; drives the follow-on buffer's input (0.5 pF) |
+| VREF | output | 0.75 V, unbuffered: 12.9 pF on chip, about 212 kohm source; for a high-impedance input and for test |
+| VREFBUF | output | 0.75 V after trim, buffered and filtered (corner near 500 Hz), for an ADC's reference input of 10 to 100 pF and up to 10 uA; the trim is measured here; pulled to VSS with PD high |
 
 ## Use
 
@@ -101,8 +108,8 @@ The project needs `signoff`, the sign-off tool installed on the machine, togethe
 
 | path | content |
 |---|---|
-| cells/ | SPICE subcircuits: loubri_core, loubri_opamp, loubri_trim, loubri_startup and the top, loubri |
-| benches/ | ngspice decks (among them powerdown) and the Python command benches (drift, trim, loop, opamp, model, budget, drift_budget) |
+| cells/ | SPICE subcircuits: loubri_core, loubri_opamp, loubri_trim, loubri_startup, loubri_filter (RF, CF, their switches and the timer), loubri_buffer and the top, loubri |
+| benches/ | ngspice decks (among them powerdown and kick) and the Python command benches (drift, trim, loop, opamp, model, budget, drift_budget); buffer_* are the buffer's and filter's own design benches, read by no row |
 | loubri/ | measurement code: box drift, code pick, trim steps against PTAT, settling, loop margins, the normal-state window, the drift budget's trim and population, ngspice output |
 | tests/ | unit tests of the measurement code; own inputs in tests/cases/ |
 | signoff/ | the configuration, the locked limits it includes, and the pending list |

@@ -17,6 +17,12 @@ Every figure below names the run that made it and whether it comes from the mode
     op-amp: + at B, - at A; its output GATE drives every PMOS above.
     PD high -> GATE to VDD, IB to VSS, the clamp's pull-down opened, start-up string and trim inverters cut.
 
+    VREF ──┬──────────── S1 ──┐                                MBUF (10u) on its own 48 units -> IBUF
+           └── RF ──┬── CF    ├── buffer, unity gain ──┬── VREFBUF
+                    ├─ S2 ────┼────────────────────────┘
+                    └─ S3 ────┘
+    S1, S2 closed until the timer ends (started by the detector's S), S3 after; PD high -> VREFBUF to VSS.
+
     VREF = a1*VBE1 + a2*VBE2 + a3*VT*ln(N)
 
 ## Pinout
@@ -60,12 +66,14 @@ Every figure below names the run that made it and whether it comes from the mode
 
 ## Trim procedure
 
-1. Power the macro at 1.8 V and 27 C with code 31 on TRIM5 to TRIM0.
-2. Measure VREF once, with an input resistance above 1.2 Gohm. VREF's source is Rout, about 212 kohm, so a meter of R ohms reads low by about 212 kohm/R: a 10 Mohm meter reads 2.08% low, about eleven codes, and 100 Mohm still 0.21%, one code. 1.2 Gohm keeps the error within a tenth of a step of 0.18%, near the largest (trim bench). An electrometer input, or the chip's own ADC behind a unity-gain buffer, serves.
-3. Pick the code with the model: `fit.pick_code(measured, 0.75, fit.pick_params(measured))` in model/fit.py. It takes the measured VREF and the unit counts alone, and solves the code's shift of Q1's base-emitter voltage with the loop's own response.
+1. Power the macro at 1.8 V and 27 C with code 31 on TRIM5 to TRIM0 and PD low, and wait for the buffer's timer (100 us covers every corner).
+2. Measure VREFBUF once with an ordinary meter; its source is the buffer's output, so a 10 Mohm meter loads it by 75 nA, far inside its load regulation.
+3. Pick the code with the model: `fit.pick_code(measured, 0.75, fit.pick_params(measured))` in model/fit.py. It takes the measured VREFBUF and the unit counts alone, and solves the code's shift of Q1's base-emitter voltage with the loop's own response. The buffer's offset is a constant error inside the measurement, which the PTAT trim turns into slope: about 33 ppm/C for each 1%, and the offset's sigma is 0.03% (row buffer_offset_sigma).
 4. Store the code in the chip's fuses or registers that drive the TRIM pins.
 
-Over the trim bench's 20 samples at tt, the model's code from the one measurement lands on the sweep's code or one beside it (1 code at most), and VREF at the model's code is within -0.124% to +0.114% of 0.75 V (rows model_code_pick and model_code_vref of the CI run). At the nominal die the model picks the sweep's own code at every corner (30 at tt and ss_cold, 29 at ff_hot; model bench).
+Over the trim bench's 20 samples at tt, the model's code from the one VREFBUF measurement lands on the sweep's code or one beside it (row model_code_pick), and VREFBUF at the model's code is within 0.5% of 0.75 V in every sample (row vrefbuf_trimmed; figures in the table above).
+
+A measurement at VREF instead needs an input resistance above 1.2 Gohm: VREF's source is Rout, about 212 kohm, so a 10 Mohm meter reads 2.08% low, about eleven codes.
 
 ## Noise
 

@@ -310,3 +310,45 @@ Runs `signoff sim signoff/loubri.toml BENCH --corner C --samples 0 --at temp=-40
 - Load regulation 1.9 to 4.1 uV. The planted fault buffer_zero_shorted (X's capacitor on X) gives 31 to 38 deg at 100 pF. Offset change from -40 to 125 C: 15.9 uV (tt), 16.4 uV (ss_cold), 22.7 uV (ff_hot), not met at ff_hot. Offset sigma over 20 samples at tt, 27 C: 210 uV (`--samples 20`).
 - Supply current with the filter (buffer_idd): 8.12 uA at tt, 27 C (7.30 uA in the first cut), 6.80 to 9.72 uA over the corners; with PD high 0.87 nA at tt, 27 C (0.59 nA in the first cut), 28 nA at ff_hot, 125 C.
 - Kick within 5 us everywhere, 4.49 us at worst (ff_hot, 125 C, 100 pF; 4.47 us at ss_cold, 125 C), so the 4.2 us aim is missed. The noise and the capacitance on VREF did not move (26.7 uV and 1.38 pF at tt, 27 C with the first-cut cell on the same bench): both still miss their aims.
+
+## Buffered output in the macro
+Figures from the extracted core with the buffer, filter, op-amp, trim and start-up cells as schematics; runs `signoff sim signoff/loubri.toml BENCH --corner C --samples 0`, or a throw-away copy of a run's deck where named.
+
+### Temperature sweeps that no longer converged
+- Seen (trim, tt): every point of the temperature sweep away from 27 C failed Newton, gmin and source stepping and fell to ngspice's transient operating point, which left the timer in its hold state at -25 to -15 C (VREFBUF 1.02 mV off VREF) and took 34 such points a sweep.
+- Cause: the detector's Schmitt trigger. S rests at 0.27 to 0.33 V, inside its hysteresis at -40 C (0.33 V at tt), so the DC solution had two logic states; and a point more than about 20 C from the 27 C nodeset needs stepping, which the latch defeats (copies of the deck: 22 and 32 C converge straight, 7 and 67 C too, -3 C needs gmin stepping).
+- Fix: a plain inverter on S, no hysteresis: it trips at 0.47 to 0.60 V over the corners and -40 to 125 C (throw-away deck, S swept), clear of S's rest and under its 0.73 V return; and the sweep walks out from 27 C in legs of 20 C, each deck from the last point of the one before. The -40 and 125 C code sweeps start from the nominal code's legs, as a point from scratch there failed source stepping at ss_cold.
+
+### Leakage on the filter's node
+- Seen (trim, tt): the buffer's offset, VREFBUF less VREF, went from 18 uV at -40 C to -953 uV at 125 C; VREFBUF drifted 9.9 ppm/C against VREF's 3.3.
+- Cause: the switches' junctions on the 16 Mohm node between RF and CF, NMOS to VSS and PMOS to VDD, each 0.75 to 1 V reverse biased: about 60 pA through RF when hot.
+- Fix: S1, S2 and S3 as PMOS alone, each in a well on VREFBUF, so that their junctions sit at the buffer's offset: 16.3 uV of change from -40 to 125 C and 3.5 ppm/C at VREFBUF (tt).
+
+### Supply current with PD high
+- Seen (powerdown, tt, 27 C): 17.1 nA against 1 nA; an operating point with PD high gave 0.73 nA.
+- Cause: with the start-up string cut, S climbs towards VDD through a pull-up of pA for milliseconds, through the detector inverter's trip, where the inverter conducts.
+- Fix: a PMOS that PD opens atop the inverter's PMOS stack and an NMOS that PD closes on its output: 0.88 nA.
+
+### The buffer's loop read through its inverting input
+- Seen (loop): Tian's probe on the wire into the buffer's inverting input gave a loop gain of -52000 at 0.01 Hz, a positive feedback that the margins refuse.
+- Cause: a second return from VREFBUF into the buffer's other input, through the off switch S2 and the switches' wells on VREFBUF into the 16 Mohm node (6.6e-5 of VREFBUF at 0.01 Hz), which times the buffer's gain of 21500 is 1.4. With both inputs in the loop the net gain stays negative feedback.
+- Fix: the probe between the buffer's output stage and VREFBUF, so that every return is inside it: 73.8 deg at 100 pF, 107 deg at 10 pF (tt, 27 C). The deck's `reset` before the buffer's runs also restored the op-amp probe's AC source; it is set to zero after the reset.
+
+### The normal-state window at ff_hot
+- Seen (drift, startup, powerdown at ff_hot): 44.3 to 45.0 uA against the window's 2 x 22 uA.
+- Cause: the buffer's 8 uA in a window set for the core alone.
+- Fix: the window's design current at 30 uA (60 uA allowed), still under the 94 to 100 uA of the GATE-low state (falsestate bench, tt).
+
+### VREF's start-up peak from the load on S
+- Seen (startup, ff_hot, -40 C, code 0): VREF peaked at 0.837 V against our 0.83 (0.812 V before the buffer).
+- Cause: the filter's detector inverter (two W=2 L=1 NMOS and two W=0.42 L=8 PMOS gates, about 11 um2) on the start-up cell's S slowed S's fall, so the GATE pull-down stayed on longer. In a copy of the deck with S taken through an ideal buffer: 0.803 V.
+- Fix: one lvt NMOS of W=0.42 L=0.5 on S against a PMOS load with its gate on VSS (trips at 0.55 to 0.64 V over the corners and -40 to 125 C, throw-away deck, S swept): 0.806 V.
+
+### Noise at VREFBUF when hot
+- Seen (noise, every corner): from 1 kHz to 100 kHz, 26.2 to 29.5 uV at 27 C and 33.8 to 35.5 uV at 125 C, 35.5 at ff_hot against 35; from 10 Hz to 100 kHz, 62 to 77 uV against 80.
+- The filter's corner moved from 1 kHz (16 Mohm, 10 pF) to about 500 Hz (20 pF): the first cut's own bench, with the core's spectrum typed in, gave 39.0 to 44.8 uV at 125 C with 10 pF. At 27 C the macro's figure (27.4 uV at tt) is nearly the buffer's own (27.1 uV on its own bench), so CF no longer helps; the buffer's pair current does, and six tail units cost offset drift and sigma (first cut).
+- Not met at ff_hot and 125 C by 0.5 uV; in the pending list.
+
+### The buffer's offset sigma on the macro
+- Seen (trim, 20 samples, tt): VREFBUF less VREF, sigma 317 uV, mean -6 uV, -493 to +589 uV, against 300; the buffer's own bench gave 210 uV over its own 20 samples on the first-cut cell.
+- Not met; in the pending list with the attempts of the first cut.
