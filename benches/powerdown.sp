@@ -17,7 +17,8 @@ CL VREFBUF 0 {cload}
 * CASES
 * wake, codes 0, 31 and 63: running by 100 us, PD high from 100 us to 1.1 ms, then 150 us awake
 * pulse, code 31: running by 100 us, 1 us of PD high, then 150 us
-* ramp, code 31: PD follows the supply up and stays high to 20 us, then 150 us
+* ramp, code 31: PD follows the supply up and stays high to 20 us, then 580 us: VREFBUF's settling
+* to 0.01% after the timer's release follows CF onto VREF with RF*CF, about 320 us
 * PD's edges 0.1 us, through the pin's 1 kohm
 * KLU: the same figures as the default solver within its step noise, in less time
 .option klu
@@ -58,7 +59,7 @@ wrdata pd_pulse.txt pd gate vdd idd
 wrdata pins_pulse.txt v(xdut.xtrim.t0) v(xdut.xtrim.t1) v(xdut.xtrim.t2) v(xdut.xtrim.t3) v(xdut.xtrim.t4) v(xdut.xtrim.t5) vdd
 reset
 alter @vpd[pwl] = [ 0 0 10u $&vpd_high 20u $&vpd_high 20.1u 0 ]
-tran 0.2u 170u uic
+tran 0.2u 600u uic
 let ptat = v(xdut.b) - v(xdut.eqb)
 let dba = v(xdut.b) - v(xdut.a)
 let idd = -i(Vdd)

@@ -139,8 +139,10 @@ def fine_settle(t, values, t_start, settled_from, tol=FINE_TOL):
     return measure.settle_time(t, values, final, tol=tol, t_start=t_start)
 
 
-def buffered(folder, name, t_vref, vref, t_from=0.0):
-    """VREFBUF's settling from t_from, the timer's release, its margin over VREF's settling and the fine settling after it."""
+def buffered(folder, name, t_vref, vref, t_from=0.0, fine=True):
+    """VREFBUF's settling from t_from, the timer's release, its margin over VREF's settling and,
+    with fine, the settling to 0.01% after the release: after the release VREFBUF follows CF, which
+    closes on VREF with RF*CF (about 320 us), so that needs a long record."""
     t, data = read(folder, name, ["vrefbuf", "hold", "vdd"])
     start = settled_from(t)
     # the release that follows t_from: HOLD is high from there on until it
@@ -153,12 +155,14 @@ def buffered(folder, name, t_vref, vref, t_from=0.0):
     if release >= start:
         raise measure.MeasurementError(f"{name}: the timer released at {release!r}, within the settled stretch")
     vref_time = settle(t_vref, vref, t_from, settled_from(t_vref))
-    return {
+    figures = {
         "settle": settle(t, data["vrefbuf"], t_from, start),
         "release": release - t_from,
         "margin": release - t_from - vref_time,
-        "fine": fine_settle(t, data["vrefbuf"], release, start),
     }
+    if fine:
+        figures["fine"] = fine_settle(t, data["vrefbuf"], release, start)
+    return figures
 
 
 def pulse_edges(t, level, threshold):
@@ -260,7 +264,7 @@ def window_faults_at(folder, name, temp, instant):
 def startup(folder, temp, codes):
     """Settling at each code, the worst, and the peaks of VREF, supply current and MBIAS current."""
     settles, vref_peaks, idd_peaks, bias_ratios = {}, {}, {}, {}
-    buf_settles, releases, margins, fines = {}, {}, {}, {}
+    buf_settles, releases, margins = {}, {}, {}
     for code in codes:
         check_code(folder, code)
         t, data = read(folder, f"vref_{code}", ["vref"])
@@ -268,21 +272,19 @@ def startup(folder, temp, codes):
         reference.check_window_file(os.path.join(folder, f"window_{code}.txt"), temp, start)
         settles[f"settle_code{code}_us"] = settle(t, data["vref"], 0.0, start) * 1e6
         vref_peaks[code] = peak(t, data["vref"], 0.0)
-        buf = buffered(folder, f"vrefbuf_{code}", t, data["vref"])
+        buf = buffered(folder, f"vrefbuf_{code}", t, data["vref"], fine=False)
         buf_settles[f"settle_buf_code{code}_us"] = buf["settle"] * 1e6
         releases[f"release_code{code}_us"] = buf["release"] * 1e6
         margins[code] = -buf["margin"] * 1e6
-        fines[f"settle_fine_code{code}_us"] = buf["fine"] * 1e6
         t, data = read(folder, f"supply_{code}", ["idd", "bias"])
         idd_peaks[code] = peak(t, data["idd"], SUPPLY_FROM) * 1e6
         bias_ratios[code] = peak_ratio(t, data["bias"], settled_from(t))
     figures = dict(settles)
     figures["settle_us"] = worst(settles)[1]
-    for group in (buf_settles, releases, fines):
+    for group in (buf_settles, releases):
         figures.update(group)
     figures["settle_buf_us"] = worst(buf_settles)[1]
     figures["release_margin_us"] = -worst(margins)[1]
-    figures["settle_fine_us"] = worst(fines)[1]
     figures["vref_peak_v"] = worst(vref_peaks)[1]
     figures["idd_peak_ua"] = worst(idd_peaks)[1]
     figures["mbias_peak_ratio"] = worst(bias_ratios)[1]
@@ -371,7 +373,7 @@ def powerdown(folder, temp, codes):
         currents[f"pd_current_code{code}_na"] = average(t, pin["idd"], t_from, t_to) * 1e9
         wakes[f"wake_code{code}_us"] = time * 1e6
         peaks[name] = top
-        buf = buffered(folder, f"vrefbuf_{name}", t_v, vref, fall)
+        buf = buffered(folder, f"vrefbuf_{name}", t_v, vref, fall, fine=False)
         buf_wakes[f"wake_buf_code{code}_us"] = buf["settle"] * 1e6
         margins[name] = -buf["margin"] * 1e6
         t_b, data_b = read(folder, f"vrefbuf_{name}", ["vrefbuf", "hold", "vdd"])
@@ -381,7 +383,7 @@ def powerdown(folder, temp, codes):
     running_before(folder, temp, "pulse", rise)
     figures["pulse_us"] = time * 1e6
     peaks["pulse"] = top
-    buf = buffered(folder, "vrefbuf_pulse", t_v, vref, fall)
+    buf = buffered(folder, "vrefbuf_pulse", t_v, vref, fall, fine=False)
     figures["pulse_buf_us"] = buf["settle"] * 1e6
     margins["pulse"] = -buf["margin"] * 1e6
 
@@ -393,6 +395,8 @@ def powerdown(folder, temp, codes):
     buf = buffered(folder, "vrefbuf_ramp", t_v, vref, fall)
     figures["ramp_wake_buf_us"] = buf["settle"] * 1e6
     margins["ramp"] = -buf["margin"] * 1e6
+    figures["ramp_release_us"] = buf["release"] * 1e6
+    figures["ramp_fine_buf_us"] = buf["fine"] * 1e6
 
     figures.update(currents)
     figures["pd_current_na"] = worst(currents)[1]

@@ -33,7 +33,8 @@ Every figure below names the run that made it and whether it comes from the mode
 | VSS | supply | ground |
 | TRIM0 to TRIM5 | input | static trim code, TRIM5 the MSB; CMOS levels of the VDD domain, each into one inverter; nominal code 31 |
 | PD | input | power-down, high: everything off, VREF falls to 0 V; a static CMOS level of the VDD domain into the gates of two inverters and the power-down switches; must not float (tie it to VSS where unused) |
-| VREF | output | 0.75 V after trim, 14 pF on chip, source resistance about 212 kohm; for a high-impedance input only |
+| VREF | output | 0.75 V, unbuffered: 12.9 pF on chip, source resistance about 212 kohm; for a high-impedance input and for test |
+| VREFBUF | output | 0.75 V after trim, buffered and filtered, for an ADC's reference input (10 to 100 pF, 0 to 10 uA); the trim is measured here; pulled to VSS with PD high |
 
 ## Electrical characteristics
 
@@ -48,7 +49,7 @@ Every figure below names the run that made it and whether it comes from the mode
 | drift of each sample after its trim at the model's code | tt, 20 samples; mean plus 3 sigma 44.7 | 1.4 | 14.9 (mean) | 35.9 | ppm/C | trim bench; 2 of 20 over 30 |
 | PSRR at DC | every corner, -40, 27, 125 C | 48.4 | | 85.9 | dB | psrr bench |
 | PSRR at 100 kHz | every corner, -40, 27, 125 C | 41.5 | | 48.4 | dB | psrr bench |
-| supply current | tt, settled | | 29.1 | | uA | idd bench |
+| supply current | tt, settled, buffer on, no DC load at VREFBUF | | @IDD@ | | uA | idd bench |
 | supply current, PD high | tt, 27 C | | 0.80 | 1 | nA | powerdown bench (design figure 0.5) |
 | supply current, PD high | every corner, -40 to 125 C | 0.62 | | 146 | nA | powerdown bench (ff_hot, 125 C: the core's lvt units at VGS = 0) |
 | start-up, VREF within 1% | 10 us ramp, no initial conditions, codes 0, 31, 63, every corner and temperature | 20.5 | | 38.7 | us | startup bench |
@@ -61,6 +62,18 @@ Every figure below names the run that made it and whether it comes from the mode
 | trim range, code 0 | 27 C, 1.8 V, every corner | +4.07 | | +4.33 | % | trim bench |
 | trim range, code 63 | 27 C, 1.8 V, every corner | -3.90 | | -3.64 | % | trim bench |
 | trim step | all 64 codes, every corner | | | 0.186 | % | trim bench, monotonic; also at -40 and 125 C (drift bench) |
+| VREFBUF after trim at the model's code | 27 C, 1.8 V, 20 samples at tt, the code from one VREFBUF measurement | @VBT_MIN@ | | @VBT_MAX@ | % | trim bench |
+| buffer offset, VREFBUF less VREF | code 31, 27 C, 1.8 V, sigma of 20 samples at tt | | @OFS_SIG@ | | uV | trim bench (budget 300, pending) |
+| buffer offset change | -40 to 125 C, every corner | | @OFS_CHG_TT@ (tt) | @OFS_CHG_MAX@ | uV | drift bench (budget 20, pending) |
+| VREFBUF drift, box, after the 27 C trim there | -40 to 125 C, every corner | | @DBUF_TT@ (tt) | @DBUF_MAX@ | ppm/C | drift bench (design 20, limit 30) |
+| VREFBUF load regulation | 0 to 10 uA, every corner and temperature | | | @LOADREG@ | uV | psrr bench (budget 75) |
+| VREFBUF after a 1 pF kick from 0 V, within 0.01% | 10 and 100 pF, every corner and temperature | | | @KICK@ | us | kick bench (budget 5) |
+| buffer loop phase margin | 10 and 100 pF, every corner and temperature | @BPM@ | | | deg | loop bench (budget 60) |
+| PSRR at VREFBUF at DC | 10 and 100 pF, every corner and temperature | @BPSRR_DC@ | | | dB | psrr bench |
+| PSRR at VREFBUF at 100 kHz | 10 and 100 pF, every corner and temperature | @BPSRR_HF@ | | | dB | psrr bench |
+| start-up, VREFBUF within 1% | 10 us ramp, codes 0, 31, 63, 10 and 100 pF, every corner and temperature | @SUB_MIN@ | | @SUB_MAX@ | us | startup bench |
+| timer release after VREF's 1% point | every corner and temperature | @REL_MARGIN@ | | | us | startup bench |
+| wake-up from PD, VREFBUF within 1% | as for VREF | @WAKEB_MIN@ | | @WAKEB_MAX@ | us | powerdown bench |
 | supply range | | 1.62 | 1.8 | 1.98 | V | corners |
 | temperature range | | -40 | | 125 | C | benches |
 
@@ -77,16 +90,16 @@ A measurement at VREF instead needs an input resistance above 1.2 Gohm: VREF's s
 
 ## Noise
 
-From the noise bench at 27 C (`.noise` from VDD to VREF at code 31; the kit's models that signoff loads give res_high_po its thermal noise, and the bench checks one unit against sqrt(4kTR): ratio 1.00 at every corner).
+From the noise bench (`.noise` from VDD at code 31, the filter in its run state; the kit's models that signoff loads give res_high_po its thermal noise, and the bench checks one unit against sqrt(4kTR): ratio 1.00 at every corner).
 
 | figure | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|
-| density at 1 kHz | 1.19 | 1.14 | 1.23 | uV/rtHz |
-| integrated, 0.1 to 10 Hz | 71.1 | 65.2 | 75.3 | uV rms |
-| integrated, 10 Hz to 100 kHz | 165 | 156 | 172 | uV rms |
+@NOISE_TABLE@
 
-- The noise is high for a reference: the op-amp's input noise reaches VREF times the offset gain of 13.9, like its offset. The specification sets no noise limit; a follow-on filter or a larger op-amp pair lowers it.
-- The 14 pF Cout moves the output pole from 37 to about 53 kHz, which lets more of the white floor through, while the op-amp's 1.5 times larger first-stage current lowers that floor; the wide-band figure moved from 163 to 165 uV rms at tt.
+- VREF's noise is the op-amp's input noise times the offset gain of 13.9, 1/f below about 3 kHz over a white floor; the filter (RF about 16 Mohm, CF about 20 pF, a corner near 500 Hz) takes the white part above 1 kHz. What is left at VREFBUF from 1 kHz to 100 kHz is mostly the buffer's own pair; below 1 kHz, VREF's 1/f part, which only chopping removes.
+- From 1 kHz to 100 kHz at 125 C, ff_hot reads @NOISE_FF125@ uV against our budget of 35 (pending).
+
+![Noise spectra at VREF and VREFBUF, tt, 27 C](noise.png)
 
 ## Model
 
@@ -103,15 +116,18 @@ model/loubri.va is the Verilog-A model, compiled by `make model` with OpenVAF fo
 | N as the loop sees it | 24.88 | 24.93 | 24.84 |
 
 - eta and VG0 sit near the kit model's XTI (5) and EG (1.125 V). We attribute the difference to Q2's alpha: the fit takes Q2's emitter current (the PTAT current), while VBE follows the collector current, short of it by the base current, which moves with temperature; no run separates the two. Their spread over the corners is 0.018 in eta and 1.6 mV in VG0.
+- The model describes VREF; VREFBUF is VREF plus the buffer's offset (table), which the model leaves out.
 - The model has no op-amp offset and no change of it with temperature. The op-amp's offset change (16 to 19 uV over -40 to 125 C on its replica load, times the offset gain of 13.9) is most of what the model misses, 0.018 to 0.025%.
 - The code acts through -Rout/Rd and the share of DAC units in Q1's current, with the Rd currents' pull on Q1 (design failures, the model's trim range).
 
 ## Application notes
 
-- VREF load. VREF is the output resistor (21 units, about 212 kohm) with 14 pF across it; a DC load of 1 Mohm lowers it by about 17%. Drive a high-impedance input only, such as the follow-on buffer's (0.5 pF in the benches).
-- Cout. The 14 pF is on chip (cap_mim_m3_1, 84 um x 84 um); it sets the output pole near 53 kHz and the rejection at 100 kHz. It is no larger because its Rout*Cout tail is most of the start-up time. Nothing is needed outside.
+- VREFBUF. The ADC's reference input connects here: 10 to 100 pF and up to 10 uA of DC load; a charge kick of 1 pF from 0 V every 10 us is back within 0.01% in the time of the table. The buffer is a two-stage unity-gain amplifier (lvt pair, native NMOS follower output on a native cascode) biased from ten mirror units on GATE, so its current tracks the core's and starts with it; it draws about 8 uA of the supply current.
+- Start-up of VREFBUF. Until the timer ends, the buffer takes VREF directly and CF is charged from VREFBUF; then the buffer's input moves to CF. The timer starts when the start-up detector last lets go, and runs past VREF's 1% point at every corner (release margin in the table).
+- VREF load. VREF is the output resistor (21 units, about 212 kohm) with 12.9 pF across it and the buffer's input; a DC load of 1 Mohm lowers it by about 17%. Drive a high-impedance input only.
+- Cout. The 12.9 pF is on chip (cap_mim_m3_1, 80 um x 80 um); with the buffer's input, S1 and RF, VREF sees about 14.3 pF. It sets the output pole near 53 kHz and the rejection at 100 kHz, and is no larger because its Rout*Cout tail is most of the start-up time. Nothing is needed outside.
 - Start-up. A PTAT detector in the macro pulls GATE down and sinks a bias unit from B until the loop's PTAT voltage is there; a supply ramp of 10 us settles as in the table.
-- Power-down. PD high pulls GATE to VDD (every mirror, bias and DAC unit off), pulls the op-amp's bias to VSS, opens the clamp's GATE pull-down, cuts the start-up cell's bias string and the trim cell's inverter supply; VREF discharges through Rout. When PD falls the start-up cell sees no PTAT voltage and starts the core as on a supply ramp; the op-amp's clamp pull-down waits about 5 us for the op-amp's bias, so VREF stays under 0.79 V on a wake-up (table). PD may be held high through the supply ramp. The current with PD high is leakage: under 1 nA at tt and 27 C, but the core's lvt mirror units at VGS = 0 carry tens of nA when hot (table).
+- Power-down. PD high pulls GATE to VDD (every mirror, bias and DAC unit off), pulls the op-amp's bias to VSS, opens the clamp's GATE pull-down, cuts the start-up cell's bias string and the trim cell's inverter supply, turns the buffer's bias off and pulls VREFBUF to VSS; VREF discharges through Rout. When PD falls the start-up cell sees no PTAT voltage and starts the core as on a supply ramp; the op-amp's clamp pull-down waits about 5 us for the op-amp's bias, so VREF stays under 0.79 V on a wake-up (table). PD may be held high through the supply ramp. The current with PD high is leakage: under 1 nA at tt and 27 C, but the core's lvt mirror units at VGS = 0 carry tens of nA when hot (table).
 - TRIM pins. Static levels of the VDD domain; each pin drives one minimum inverter, so a pin must not float. The code acts as long as it is applied; the settling after a code change was not simulated.
 - Logic. The macro has no logic (the static pins drive inverters), so no digital flow, logic bench or logic fault applies.
 
@@ -126,5 +142,7 @@ Made by `make plots` (doc/plots.py) from the CI run's build folder.
 ![PSRR against frequency, per corner at -40 and 125 C](psrr.png)
 
 ![Start-up from a 10 us ramp](startup.png)
+
+![Start-up at VREFBUF and VREF, with the timer's release](startup_vrefbuf.png)
 
 ![The drawn core](layout.png)
