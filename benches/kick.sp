@@ -32,6 +32,8 @@ VKD KD 0 pulse(0 {vdd} 1u 1n 1n 3u 10u)
 
 .control
 set num_threads=1
+* should Newton, gmin and source stepping fail: 300 us of transient from the supply, past the timer's release
+optran 1 1 1 0.5u 300u 0
 op
 let hold = v(xdut.xfilt.hold)
 let vdd = v(VDD)

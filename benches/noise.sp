@@ -25,6 +25,8 @@ XRN RN 0 0 sky130_fd_pr__res_high_po w=1 l=30
 .nodeset v(xdut.xfilt.fn)=0.75 v(xdut.inb)=0.75 v(vrefbuf)=0.75
 .control
 set num_threads=1
+* should Newton, gmin and source stepping fail: 300 us of transient from the supply, past the timer's release
+optran 1 1 1 0.5u 300u 0
 op
 let ptat = v(xdut.b) - v(xdut.eqb)
 let dba = v(xdut.b) - v(xdut.a)

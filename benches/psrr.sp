@@ -23,6 +23,8 @@ RL VREFBUF 0 1e12
 
 .control
 set num_threads=1
+* should Newton, gmin and source stepping fail: 300 us of transient from the supply, past the timer's release
+optran 1 1 1 0.5u 300u 0
 op
 let ptat = v(xdut.b) - v(xdut.eqb)
 let dba = v(xdut.b) - v(xdut.a)

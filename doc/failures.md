@@ -352,3 +352,7 @@ Figures from the extracted core with the buffer, filter, op-amp, trim and start-
 ### The buffer's offset sigma on the macro
 - Seen (trim, 20 samples, tt): VREFBUF less VREF, sigma 317 uV, mean -6 uV, -493 to +589 uV, against 300; the buffer's own bench gave 210 uV over its own 20 samples on the first-cut cell.
 - Not met; in the pending list with the attempts of the first cut.
+
+### Operating points that fell to the transient fallback
+- Seen (kick, CI run, ss_cold, 27 C; and sf_cold_hv, -40 C at the crossings): the deck's DC point failed Newton, gmin and source stepping even with the run-state nodeset, and ngspice's transient operating point (10 us by default) left the timer in its hold state; the bench refuses that state, so the run had no value.
+- Fix: `optran 1 1 1 0.5u 300u 0` in the operating-point decks (psrr, noise, kick): the fallback runs 300 us from the supply, past the timer's release at every corner. The same run's deck then read HOLD at -1.8 mV (run state) and a kick recovery of 3.73 us.
