@@ -2,7 +2,7 @@
 
 Loubri is a trimmed 0.75 V voltage reference hard macro on SKY130 for an image-sensor chip. It sits beside the pixel-timing logic and holds its value through that logic's supply noise and through temperature. VREF is a weighted sum of two pnp base-emitter voltages and the op-amp loop's PTAT term; one 6-bit code, set once at 27 C, trims both the value and the slope.
 
-Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted core. Unless a line says otherwise, figures come from the CI run of this tree on a clean clone on 2026-12-25 (`bash .ci/run`, SIGNOFF PASS for loubri_core and SIGNOFF OPEN for loubri, with two own rows open in signoff/pending; its tables are in doc/results.md): the core extracted from its drawn layout (capacitance), the op-amp, trim and start-up cells as schematics. Corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 125 C, low R and C); mismatch samples are 20 fixed seeds at tt (start-up also at ss_cold).
+Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted core. Unless a line says otherwise, figures come from the CI run of this tree on a clean clone on 2026-12-26 (`bash .ci/run`, SIGNOFF PASS for loubri_core and SIGNOFF OPEN for loubri, with three own rows of the buffer open in signoff/pending; its tables are in doc/results.md): the core extracted from its drawn layout (capacitance), the op-amp, trim, start-up, filter and buffer cells as schematics. Corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 125 C, low R and C); mismatch samples are 20 fixed seeds at tt (start-up also at ss_cold). VREFBUF carries 10 pF unless a line says otherwise.
 
 ## Block diagram
 
@@ -40,40 +40,40 @@ Every figure below names the run that made it and whether it comes from the mode
 
 | parameter | conditions | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
-| VREF after trim | 27 C, each corner's process and supply, the code of its own sweep | 749.58 | 749.58 (tt) | 750.39 | mV | drift bench (-0.056 to +0.052%) |
-| VREF after trim, mismatch | 27 C, 1.8 V, 20 samples at tt, the sweep's code | -0.051 | | +0.072 | % | trim bench |
-| VREF after trim at the model's code | 27 C, 1.8 V, 20 samples at tt | -0.124 | | +0.114 | % | trim bench |
-| VREF before trim | code 31, 27 C, 1.8 V, mean and 3 sigma of 20 samples | 737.6 | 747.6 | 757.6 | mV | trim bench |
+| VREF after trim | 27 C, each corner's process and supply, the code of its own sweep at VREFBUF | 749.58 | 749.58 (tt) | 750.39 | mV | drift bench (-0.056 to +0.052%) |
+| VREF after trim, mismatch | 27 C, 1.8 V, 20 samples at tt, the sweep's code at VREFBUF | -0.087 | | +0.097 | % | trim bench |
+| VREF after trim at the model's code | 27 C, 1.8 V, 20 samples at tt, the code from one VREFBUF measurement | -0.208 | | +0.097 | % | trim bench |
+| VREF before trim | code 31, 27 C, 1.8 V, mean and 3 sigma of 20 samples | 741.9 | 750.2 | 758.5 | mV | trim bench |
 | drift, box, after the 27 C trim | -40 to 125 C | | 3.3 (tt) | 7.7 (ff_hot) | ppm/C | drift bench, 2.2 at ss_cold |
 | drift at codes 31 and 32 | each against its own 27 C value, every corner | | | 6.5 (ss_cold) | ppm/C | drift bench |
-| drift of each sample after its trim at the model's code | tt, 20 samples; mean plus 3 sigma 44.7 | 1.4 | 14.9 (mean) | 35.9 | ppm/C | trim bench; 2 of 20 over 30 |
+| drift of each sample after its trim at the model's code | tt, 20 samples; mean plus 3 sigma 21.8 | 1.9 | 8.6 (mean) | 19.4 | ppm/C | trim bench |
 | PSRR at DC | every corner, -40, 27, 125 C | 48.4 | | 85.9 | dB | psrr bench |
-| PSRR at 100 kHz | every corner, -40, 27, 125 C | 41.5 | | 48.4 | dB | psrr bench |
-| supply current | tt, settled, buffer on, no DC load at VREFBUF | | @IDD@ | | uA | idd bench |
-| supply current, PD high | tt, 27 C | | 0.80 | 1 | nA | powerdown bench (design figure 0.5) |
-| supply current, PD high | every corner, -40 to 125 C | 0.62 | | 146 | nA | powerdown bench (ff_hot, 125 C: the core's lvt units at VGS = 0) |
-| start-up, VREF within 1% | 10 us ramp, no initial conditions, codes 0, 31, 63, every corner and temperature | 20.5 | | 38.7 | us | startup bench |
-| start-up over samples | tt and ss_cold, -40 and 27 C, 20 samples | 18.0 | | 32.3 | us | startup bench |
-| VREF peak during start-up | every corner and temperature | 0.778 | | 0.812 | V | startup bench |
-| wake-up from PD, VREF within 1% | after 1 ms of PD, codes 0, 31, 63; after a 1 us pulse; PD held through the ramp; every corner and temperature | 14.8 | | 34.1 | us | powerdown bench |
+| PSRR at 100 kHz | every corner, -40, 27, 125 C | 39.8 | | 44.2 | dB | psrr bench |
+| supply current | tt, settled, buffer on, no DC load at VREFBUF | | 37.1 | | uA | idd bench |
+| supply current, PD high | tt, 27 C | | 0.88 | 1 | nA | powerdown bench (design figure 0.5) |
+| supply current, PD high | every corner, -40 to 125 C | 0.69 | | 155 | nA | powerdown bench (ff_hot, 125 C: the core's lvt units at VGS = 0) |
+| start-up, VREF within 1% | 10 us ramp, no initial conditions, codes 0, 31, 63, every corner and temperature | 22.1 | | 38.6 | us | startup bench |
+| start-up over samples | tt and ss_cold, -40 and 27 C, 20 samples | 19.1 | | 34.0 | us | startup bench |
+| VREF peak during start-up | every corner and temperature | 0.778 | | 0.806 | V | startup bench |
+| wake-up from PD, VREF within 1% | after 1 ms of PD, codes 0, 31, 63; after a 1 us pulse; PD held through the ramp; every corner and temperature | 14.5 | | 33.9 | us | powerdown bench |
 | VREF peak after PD falls | every corner and temperature | 0.776 | | 0.787 | V | powerdown bench |
-| escape from a false state | resistor-only, GATE low, 1 ms ramp | 12.3 | | 35.8 | us | falsestate bench |
-| loop phase margin | codes 0, 24, 31, 63, every corner and temperature | 67.1 | | 76.2 | deg | loop bench |
+| escape from a false state | resistor-only, GATE low, 1 ms ramp | 10.8 | | 35.6 | us | falsestate bench |
+| loop phase margin | codes 0, 24, 31, 63, every corner and temperature | 66.9 | | 76.0 | deg | loop bench |
 | trim range, code 0 | 27 C, 1.8 V, every corner | +4.07 | | +4.33 | % | trim bench |
 | trim range, code 63 | 27 C, 1.8 V, every corner | -3.90 | | -3.64 | % | trim bench |
 | trim step | all 64 codes, every corner | | | 0.186 | % | trim bench, monotonic; also at -40 and 125 C (drift bench) |
-| VREFBUF after trim at the model's code | 27 C, 1.8 V, 20 samples at tt, the code from one VREFBUF measurement | @VBT_MIN@ | | @VBT_MAX@ | % | trim bench |
-| buffer offset, VREFBUF less VREF | code 31, 27 C, 1.8 V, sigma of 20 samples at tt | | @OFS_SIG@ | | uV | trim bench (budget 300, pending) |
-| buffer offset change | -40 to 125 C, every corner | | @OFS_CHG_TT@ (tt) | @OFS_CHG_MAX@ | uV | drift bench (budget 20, pending) |
-| VREFBUF drift, box, after the 27 C trim there | -40 to 125 C, every corner | | @DBUF_TT@ (tt) | @DBUF_MAX@ | ppm/C | drift bench (design 20, limit 30) |
-| VREFBUF load regulation | 0 to 10 uA, every corner and temperature | | | @LOADREG@ | uV | psrr bench (budget 75) |
-| VREFBUF after a 1 pF kick from 0 V, within 0.01% | 10 and 100 pF, every corner and temperature | | | @KICK@ | us | kick bench (budget 5) |
-| buffer loop phase margin | 10 and 100 pF, every corner and temperature | @BPM@ | | | deg | loop bench (budget 60) |
-| PSRR at VREFBUF at DC | 10 and 100 pF, every corner and temperature | @BPSRR_DC@ | | | dB | psrr bench |
-| PSRR at VREFBUF at 100 kHz | 10 and 100 pF, every corner and temperature | @BPSRR_HF@ | | | dB | psrr bench |
-| start-up, VREFBUF within 1% | 10 us ramp, codes 0, 31, 63, 10 and 100 pF, every corner and temperature | @SUB_MIN@ | | @SUB_MAX@ | us | startup bench |
-| timer release after VREF's 1% point | every corner and temperature | @REL_MARGIN@ | | | us | startup bench |
-| wake-up from PD, VREFBUF within 1% | as for VREF | @WAKEB_MIN@ | | @WAKEB_MAX@ | us | powerdown bench |
+| VREFBUF after trim at the model's code | 27 C, 1.8 V, 20 samples at tt, the code from one VREFBUF measurement | -0.129 | | +0.061 | % | trim bench |
+| buffer offset, VREFBUF less VREF | code 31, 27 C, 1.8 V, sigma of 20 samples at tt | | 317 | | uV | trim bench (budget 300, pending) |
+| buffer offset change | -40 to 125 C, every corner | | 16.1 (tt) | 22.9 (ff_hot) | uV | drift bench (budget 20, pending) |
+| VREFBUF drift, box, after the 27 C trim there | -40 to 125 C, every corner | | 3.5 (tt) | 7.9 (ff_hot) | ppm/C | drift bench (design 20, limit 30) |
+| VREFBUF load regulation | 0 to 10 uA, every corner and temperature | | | 4.1 | uV | psrr bench (budget 75) |
+| VREFBUF after a 1 pF kick from 0 V, within 0.01% | 10 and 100 pF, every corner and temperature | | | 4.63 | us | kick bench (budget 5) |
+| buffer loop phase margin | 10 and 100 pF, every corner and temperature | 65.3 | | | deg | loop bench (budget 60) |
+| PSRR at VREFBUF at DC | 10 and 100 pF, every corner and temperature | 48.3 | | | dB | psrr bench |
+| PSRR at VREFBUF at 100 kHz | 10 and 100 pF, every corner and temperature | 41.1 | | | dB | psrr bench |
+| start-up, VREFBUF within 1% | 10 us ramp, codes 0, 31, 63, 10 and 100 pF, every corner and temperature | 19.3 | | 38.8 | us | startup bench |
+| timer release after VREF's 1% point | every corner and temperature | 12.0 | | | us | startup bench |
+| wake-up from PD, VREFBUF within 1% | as for VREF | 14.8 | | 34.1 | us | powerdown bench |
 | supply range | | 1.62 | 1.8 | 1.98 | V | corners |
 | temperature range | | -40 | | 125 | C | benches |
 
@@ -94,10 +94,14 @@ From the noise bench (`.noise` from VDD at code 31, the filter in its run state;
 
 | figure | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|
-@NOISE_TABLE@
+| VREF, density at 1 kHz, 27 C | 1.18 | 1.12 | 1.22 | uV/rtHz |
+| VREF, 0.1 to 10 Hz, 27 C | 71.1 | 65.2 | 75.3 | uV rms |
+| VREF, 10 Hz to 100 kHz, 27 C | 168 | 158 | 174 | uV rms |
+| VREFBUF, 10 Hz to 100 kHz, 27 C / 125 C | 71.3 / 66.9 | 64.9 / 61.5 | 77.0 / 71.7 | uV rms (budget 80) |
+| VREFBUF, 1 kHz to 100 kHz, 27 C / 125 C | 27.4 / 34.2 | 26.2 / 33.1 | 29.2 / 35.5 | uV rms (budget 35) |
 
 - VREF's noise is the op-amp's input noise times the offset gain of 13.9, 1/f below about 3 kHz over a white floor; the filter (RF about 16 Mohm, CF about 20 pF, a corner near 500 Hz) takes the white part above 1 kHz. What is left at VREFBUF from 1 kHz to 100 kHz is mostly the buffer's own pair; below 1 kHz, VREF's 1/f part, which only chopping removes.
-- From 1 kHz to 100 kHz at 125 C, ff_hot reads @NOISE_FF125@ uV against our budget of 35 (pending).
+- From 1 kHz to 100 kHz at 125 C, ff_hot reads 35.5 uV against our budget of 35 (pending).
 
 ![Noise spectra at VREF and VREFBUF, tt, 27 C](noise.png)
 

@@ -2,7 +2,7 @@
 
 The cell loubri_core is drawn flat by one klayout.db script, `$PYTHON_EXE layout/loubri_core.py`, which writes build/gds/loubri_core.gds. It places the kit's fixed pnp cell (sky130_fd_pr__pnp_05v5_W3p40L3p40) and draws the pfet_01v8_lvt units (W=0.5 L=8) and res_high_po units (w=1 l=30) from layers. Every strap is placed by the script. The unit counts sit in one table at the top of the script, one line a group (name, nets, count), and follow cells/loubri_core.sp. A change of a DAC, MBIAS or degeneration count, of a stack's length or of a resistor group's far-end branches is a one-line edit there. Rows, columns, interleaving and straps follow from the table.
 
-The cell is 131.02 x 407.69 um, 53416 um2 (the extracted layout's area figure from `signoff run signoff/loubri_core.toml`). It holds 273 MOS units, 184 resistor units and 49 pnp cells (486 devices after LVS).
+The cell is 142.78 x 418.79 um, 59795 um2 (`make layout` and the area figure of `signoff run signoff/loubri_core.toml` in the CI run named in the README). It holds 283 MOS units, 232 resistor units and 49 pnp cells. The buffer's bias group MBUF (ten units, woven with MBIAS in the bias family) and its string RSBUF (48 units, beside RS) came with the buffered output; the coordinates in the floorplan table below are from the cell before them (131.02 x 407.69 um) and were not measured again.
 
 ![drawn core](layout.png)
 

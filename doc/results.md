@@ -5,7 +5,7 @@ The netlist column says which cells each bench simulated extracted from the draw
 
 ## loubri_core
 
-`signoff run signoff/loubri_core.toml`, 2026-12-25 22:33 UTC: SIGNOFF PASS.
+`signoff run signoff/loubri_core.toml`, 2026-12-26 02:32 UTC: SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -13,53 +13,73 @@ The netlist column says which cells each bench simulated extracted from the draw
 
 ## loubri
 
-`signoff run signoff/loubri.toml`, 2026-12-25 22:59 UTC: SIGNOFF OPEN.
+`signoff run signoff/loubri.toml`, 2026-12-26 02:51 UTC: SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| VREF error at 27 C after trim, typical corner | at least -0.5, at most 0.5 | -0.056069 | % | tt | -0.056069 | -0.056069 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| VREF error at 27 C after trim, each corner's process and supply | at least -0.5, at most 0.5 | -0.056069 | % | tt | -0.056069 | 0.051796 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| Drift after a 27 C trim, box method, -40 to 125 C | at most 30 | 7.6915 | ppm/C | ff_hot | 2.1796 | 7.6915 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| Drift after a 27 C trim, stretch goal | at most 15 | 7.6915 | ppm/C | ff_hot | 2.1796 | 7.6915 | met on the schematic (stretch) | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| VREF error at 27 C and 1.8 V after a code sweep, 20 mismatch samples | at least -0.5, at most 0.5 | 0.071949 | % | tt sample 3 | -0.051687 | 0.071949 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| VREF before trim at the nominal code, mean and 3 sigma over 20 mismatch samples | no limit | 0.73757 | V | tt, 3sigma of 20 samples | 0.73757 | 0.75756 | measured on the schematic (stretch) | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| PSRR at DC | at least 45 | 48.391 | dB | ss_cold temp=125 | 48.391 | 85.852 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| PSRR at 100 kHz | at least 35 | 41.547 | dB | ff_hot temp=-40 | 41.547 | 48.387 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| Supply current, settled, typical corner | at most 40 | 29.108 | uA | tt | 29.108 | 29.108 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| VREF within 1% after a 10 us supply ramp with no initial conditions | at most 50 | 38.65 | us | ss_cold temp=125 | 20.47 | 38.65 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| Phase margin of the op-amp loop | at least 45 | 67.06 | deg | ff_hot temp=125 | 67.06 | 76.18 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| Model against transistors on VREF, -40 to 125 C | at most 0.1 | 0.025026 | % | ss_cold | 0.018428 | 0.025026 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
+| VREF error at 27 C after trim, typical corner | at least -0.5, at most 0.5 | -0.056069 | % | tt | -0.056069 | -0.056069 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| VREF error at 27 C after trim, each corner's process and supply | at least -0.5, at most 0.5 | -0.056069 | % | tt | -0.056069 | 0.051796 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| Drift after a 27 C trim, box method, -40 to 125 C | at most 30 | 7.6814 | ppm/C | ff_hot | 2.1731 | 7.6814 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| Drift after a 27 C trim, stretch goal | at most 15 | 7.6814 | ppm/C | ff_hot | 2.1731 | 7.6814 | met on the schematic (stretch) | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| VREF error at 27 C and 1.8 V after a code sweep, 20 mismatch samples | at least -0.5, at most 0.5 | 0.097407 | % | tt sample 7 | -0.086971 | 0.097407 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| VREF before trim at the nominal code, mean and 3 sigma over 20 mismatch samples | no limit | 0.74193 | V | tt, 3sigma of 20 samples | 0.74193 | 0.7585 | measured on the schematic (stretch) | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| PSRR at DC | at least 45 | 48.391 | dB | ss_cold temp=125 | 48.391 | 85.881 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| PSRR at 100 kHz | at least 35 | 39.844 | dB | ff_hot temp=-40 | 39.844 | 44.208 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| Supply current, settled, typical corner | at most 40 | 37.141 | uA | tt | 37.141 | 37.141 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| VREF within 1% after a 10 us supply ramp with no initial conditions | at most 50 | 38.64 | us | ss_cold temp=125 | 22.11 | 38.64 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| Phase margin of the op-amp loop | at least 45 | 66.87 | deg | ff_hot temp=125 | 66.87 | 76.02 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| Model against transistors on VREF, -40 to 125 C | at most 0.1 | 0.024878 | % | ss_cold | 0.018433 | 0.024878 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
 | Op-amp offset at 27 C on a replica load, systematic part | at least -100, at most 100 | -51.18 | uV | ff_hot | -51.18 | -44.84 | met on the schematic | schematic |
 | Op-amp offset at 27 C on a replica load, random and systematic, sigma over 20 mismatch samples | at most 250 | 127.48 | uV | tt, sigma of 20 samples | 127.48 | 127.48 | met on the schematic | schematic |
 | Op-amp offset change from -40 to 125 C, finite gain included | at most 40 | 18.96 | uV | ss_cold | 16.23 | 18.96 | met on the schematic | schematic |
 | Op-amp DC gain at 27 C | at least 80 | 86.06 | dB | ff_hot | 86.06 | 91.81 | met on the schematic | schematic |
 | Input pair VDS above 4 VT + 50 mV, worst over -40 to 125 C | at least 0 | 187.8 | mV | ss_cold | 187.8 | 610.7 | met on the schematic | schematic |
 | Tail VDS, worst over -40 to 125 C | at least 100 | 115 | mV | ss_cold | 115 | 127.1 | met on the schematic | schematic |
-| Escape from a resistor-only state, from GATE held low, and after a 1 ms ramp | at most 50 | 35.82 | us | ss_cold temp=125 | 12.29 | 35.82 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| Escape from the false states over 20 mismatch samples | at most 50 | 21.26 | us | tt temp=27 sample 19 | 13.92 | 21.26 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| Start-up from a 10 us ramp over 20 mismatch samples, worst of codes 0, 31 and 63 | at most 50 | 32.34 | us | ss_cold temp=27 sample 12 | 17.97 | 32.34 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| Highest VREF during start-up, codes 0, 31 and 63 | at most 0.83 | 0.8119 | V | ff_hot temp=-40 | 0.778 | 0.8119 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| Highest MBIAS current during start-up over its settled value, from the drop across its source resistors, codes 0, 31 and 63 | at most 2 | 1.418 | times | ff_hot temp=-40 | 1.015 | 1.418 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| VREF at code 0 against 0.75 V, 27 C and 1.8 V: the untrimmed mean and 3 sigma (-0.26% and 0.46% over 20 samples, tt) and 1% beyond | at least 2.2 | 4.0659 | % | ff_hot | 4.0659 | 4.3317 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| VREF at code 63 against 0.75 V, 27 C and 1.8 V: the untrimmed mean and 3 sigma (-0.26% and 0.46% over 20 samples, tt) and 1% beyond | at least -50, at most -2.7 | -3.641 | % | ss_cold | -3.8955 | -3.641 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| Largest step of the 64-code sweep at 27 C and 1.8 V | at most 0.25 | 0.1861 | % | ss_cold | 0.1786 | 0.1861 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| Steps of the 64-code sweep against the direction of the range | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| Drift of each mismatch sample after its own 27 C trim at 1.8 V, box method, at the model's code from one measurement as the trim procedure sets it | at most 30 | 35.915 | ppm/C | tt sample 12 | 1.3935 | 35.915 | missed on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| Drift after each sample's own 27 C trim at the model's code, box method: mean plus 3 sigma over 20 mismatch samples, the die population | at most 30 | 44.7 | ppm/C | tt, 3sigma of 20 samples | -15.2 | 44.7 | missed on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| Noise of one res_high_po unit at 1 kHz over sqrt(4kTR): the models give the resistors their thermal noise | at least 0.95, at most 1.05 | 1 |  | tt temp=27 | 1 | 1 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| Model against transistors on VREF at code 0, 27 C: the trim range in the model | at least -0.1, at most 0.1 | -0.017324 | % | ff_hot | -0.017324 | -0.0039343 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| Model against transistors on VREF at code 63, 27 C: the trim range in the model | at least -0.1, at most 0.1 | 0.044392 | % | ss_cold | 0.04134 | 0.044392 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| The model's code from one 27 C measurement against the code sweep's, each mismatch sample | at most 1 | 1 | codes | tt sample 3 | 0 | 1 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| VREF at the model's code against 0.75 V, 27 C and 1.8 V, each mismatch sample | at least -0.5, at most 0.5 | -0.12356 | % | tt sample 4 | -0.12356 | 0.1148 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| Steps of the 64-code sweep at -40 C and the corner's supply against the direction of the range | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| Steps of the 64-code sweep at 125 C and the corner's supply against the direction of the range | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| Worst step of the code sweeps at -40 and 125 C against its 27 C size times T/T27 in kelvin: the trim steps are PTAT | at most 25 | 15.457 | % | ss_cold | 14.946 | 15.457 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| Largest drop across a steering switch into E1 at code 63, -40 C and the corner's supply | at most 50 | 14.759 | mV | ss_cold | 3.153 | 14.759 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| Drift at code 31, below the MSB's turn, box method from -40 to 125 C against its own 27 C value | at most 12 | 3.9756 | ppm/C | ss_cold | 1.7349 | 3.9756 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| Drift at code 32, the MSB alone into E1, box method from -40 to 125 C against its own 27 C value | at most 12 | 6.5312 | ppm/C | ss_cold | 1.4193 | 6.5312 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup |
-| Supply current with PD high, mean over the last 100 us of a 1 ms hold, worst of codes 0, 31 and 63 | at most 1 | 0.8016 | nA | tt temp=27 | 0.8016 | 0.8016 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| Supply current with PD high at every corner and temperature, printed so that a current path shows; the budget is set at tt and 27 C only | no limit | 0.6964 | nA | tt temp=-40 | 0.6277 | 146.1 | measured on the schematic (stretch) | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| Wake-up after 1 ms of PD high, supply up: VREF within 1% of its settled value from PD's fall, codes 0, 31 and 63 | at most 50 | 34.07 | us | ss_cold temp=125 | 16.24 | 34.07 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| Recovery from a 1 us PD pulse while running: VREF within 1% from PD's fall, code 31 | at most 50 | 28.4 | us | ss_cold temp=125 | 14.77 | 28.4 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| Wake-up with PD held high through the 10 us supply ramp and released at 20 us: VREF within 1% from PD's fall, code 31 | at most 50 | 32.12 | us | ss_cold temp=125 | 16.68 | 32.12 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
-| Highest VREF after PD falls, every wake-up case, against the start-up's peak budget | at most 0.83 | 0.7871 | V | ss_cold temp=125 | 0.776 | 0.7871 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_startup, loubri_trim |
+| Escape from a resistor-only state, from GATE held low, and after a 1 ms ramp | at most 50 | 35.55 | us | ss_cold temp=125 | 10.75 | 35.55 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| Escape from the false states over 20 mismatch samples | at most 50 | 21.49 | us | tt temp=27 sample 11 | 15.77 | 21.49 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| Start-up from a 10 us ramp over 20 mismatch samples, worst of codes 0, 31 and 63 | at most 50 | 33.95 | us | ss_cold temp=27 sample 7 | 19.05 | 33.95 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| Highest VREF during start-up, codes 0, 31 and 63 | at most 0.83 | 0.8058 | V | ff_hot temp=-40 | 0.778 | 0.8058 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| Highest MBIAS current during start-up over its settled value, from the drop across its source resistors, codes 0, 31 and 63 | at most 2 | 1.427 | times | ff_hot temp=-40 | 1.017 | 1.427 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| VREF at code 0 against 0.75 V, 27 C and 1.8 V: the untrimmed mean and 3 sigma (-0.26% and 0.46% over 20 samples, tt) and 1% beyond | at least 2.2 | 4.0659 | % | ff_hot | 4.0659 | 4.3317 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| VREF at code 63 against 0.75 V, 27 C and 1.8 V: the untrimmed mean and 3 sigma (-0.26% and 0.46% over 20 samples, tt) and 1% beyond | at least -50, at most -2.7 | -3.641 | % | ss_cold | -3.8955 | -3.641 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| Largest step of the 64-code sweep at 27 C and 1.8 V | at most 0.25 | 0.1861 | % | ss_cold | 0.1786 | 0.1861 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| Steps of the 64-code sweep against the direction of the range | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| Drift of each mismatch sample after its own 27 C trim at 1.8 V, box method, at the model's code from one measurement as the trim procedure sets it | at most 30 | 19.369 | ppm/C | tt sample 7 | 1.9331 | 19.369 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| Drift after each sample's own 27 C trim at the model's code, box method: mean plus 3 sigma over 20 mismatch samples, the die population | at most 30 | 21.783 | ppm/C | tt, 3sigma of 20 samples | -4.6193 | 21.783 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| Noise of one res_high_po unit at 1 kHz over sqrt(4kTR): the models give the resistors their thermal noise | at least 0.95, at most 1.05 | 1 |  | tt temp=27 | 1 | 1 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| Model against transistors on VREF at code 0, 27 C: the trim range in the model | at least -0.1, at most 0.1 | -0.017324 | % | ff_hot | -0.017324 | -0.0039343 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| Model against transistors on VREF at code 63, 27 C: the trim range in the model | at least -0.1, at most 0.1 | 0.044392 | % | ss_cold | 0.04134 | 0.044392 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| The model's code from one 27 C measurement against the code sweep's, each mismatch sample | at most 1 | 1 | codes | tt sample 12 | 0 | 1 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| VREF at the model's code against 0.75 V, 27 C and 1.8 V, each mismatch sample | at least -0.5, at most 0.5 | -0.20766 | % | tt sample 20 | -0.20766 | 0.097407 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| Steps of the 64-code sweep at -40 C and the corner's supply against the direction of the range | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| Steps of the 64-code sweep at 125 C and the corner's supply against the direction of the range | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| Worst step of the code sweeps at -40 and 125 C against its 27 C size times T/T27 in kelvin: the trim steps are PTAT | at most 25 | 15.457 | % | ss_cold | 14.946 | 15.457 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| Largest drop across a steering switch into E1 at code 63, -40 C and the corner's supply | at most 50 | 14.759 | mV | ss_cold | 3.153 | 14.759 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| Drift at code 31, below the MSB's turn, box method from -40 to 125 C against its own 27 C value | at most 12 | 3.9696 | ppm/C | ss_cold | 1.7187 | 3.9696 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| Drift at code 32, the MSB alone into E1, box method from -40 to 125 C against its own 27 C value | at most 12 | 6.5492 | ppm/C | ss_cold | 1.4026 | 6.5492 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| Supply current with PD high, mean over the last 100 us of a 1 ms hold, worst of codes 0, 31 and 63 | at most 1 | 0.8845 | nA | tt temp=27 | 0.8845 | 0.8845 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| Supply current with PD high at every corner and temperature, printed so that a current path shows; the budget is set at tt and 27 C only | no limit | 0.7606 | nA | tt temp=-40 | 0.6877 | 154.8 | measured on the schematic (stretch) | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| Wake-up after 1 ms of PD high, supply up: VREF within 1% of its settled value from PD's fall, codes 0, 31 and 63 | at most 50 | 33.91 | us | ss_cold temp=125 | 16.14 | 33.91 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| Recovery from a 1 us PD pulse while running: VREF within 1% from PD's fall, code 31 | at most 50 | 27.88 | us | ss_cold temp=125 | 14.48 | 27.88 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| Wake-up with PD held high through the 10 us supply ramp and released at 20 us: VREF within 1% from PD's fall, code 31 | at most 50 | 32.45 | us | ss_cold temp=125 | 16.56 | 32.45 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| Highest VREF after PD falls, every wake-up case, against the start-up's peak budget | at most 0.83 | 0.7871 | V | ss_cold temp=125 | 0.776 | 0.7871 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| Buffer's offset, VREFBUF less VREF at the nominal code, 27 C, 1.8 V: sigma over 20 mismatch samples; trimmed at VREFBUF, it becomes slope | at most 300 | 316.73 | uV | tt, sigma of 20 samples | 316.73 | 316.73 | missed on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| Buffer's offset, VREFBUF less VREF, largest less smallest from -40 to 125 C at the trim's code | at most 20 | 22.912 | uV | ff_hot | 16.064 | 22.912 | missed on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| Drift of VREFBUF after the 27 C trim at VREFBUF, box method, -40 to 125 C (design 20) | at most 30 | 7.8665 | ppm/C | ff_hot | 2.0608 | 7.8665 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| VREFBUF at 27 C and 1.8 V at the model's code from one VREFBUF measurement, each mismatch sample | at least -0.5, at most 0.5 | -0.12914 | % | tt sample 20 | -0.12914 | 0.060525 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| VREFBUF's drop from 0 to 10 uA of DC load | at most 75 | 4.0665 | uV | ff_hot temp=125 | 1.6353 | 4.0665 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| VREFBUF back within 0.01% after a 1 pF charge kick from 0 V, worst of three kicks with 10 and with 100 pF | at most 5 | 4.633 | us | ss_cold temp=125 | 2.457 | 4.633 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| Phase margin of the buffer's loop, Tian's probe on its feedback wire, worst of 10 and 100 pF | at least 60 | 65.29 | deg | ff_hot temp=125 | 65.29 | 77.86 | met on the schematic | extracted loubri_core; schematic loubri_opamp, loubri_trim, loubri_startup, loubri_filter, loubri_buffer |
+| PSRR at VREFBUF at DC, worst of 10 and 100 pF | at least 45 | 48.296 | dB | ss_cold temp=125 | 48.296 | 109.84 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| PSRR at VREFBUF at 100 kHz, worst of 10 and 100 pF | at least 35 | 41.071 | dB | ss_cold temp=125 | 41.071 | 48.427 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| Noise at VREFBUF from 10 Hz to 100 kHz, the filter in its run state | at most 80 | 76.997 | uV | ff_hot temp=27 | 61.511 | 76.997 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| Noise at VREFBUF from 1 kHz to 100 kHz, the filter in its run state | at most 35 | 35.514 | uV | ff_hot temp=125 | 26.161 | 35.514 | missed on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| VREFBUF within 1% after a 10 us supply ramp, codes 0, 31 and 63, with 10 pF | at most 50 | 38.77 | us | ss_cold temp=125 | 19.28 | 38.77 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| VREFBUF within 1% after a 10 us supply ramp, codes 0, 31 and 63, with 100 pF | at most 50 | 38.74 | us | ss_cold cload=100p temp=125 | 21.58 | 38.74 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| The timer's release after VREF's 1% point: the buffer's input moves to CF once VREF has settled | at least 0 | 11.99 | us | ff_hot temp=27 | 11.99 | 63.86 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| VREFBUF within 0.01% of its value over the record's last 20 us, from the timer's release: PD held through the supply ramp, code 31, 600 us record; printed | no limit | 1.509 | us | tt temp=-40 | 0.2528 | 214.5 | measured on the schematic (stretch) | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| Wake-up after 1 ms of PD high: VREFBUF within 1% from PD's fall, codes 0, 31 and 63 | at most 50 | 34.05 | us | ss_cold temp=125 | 16.51 | 34.05 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| Recovery from a 1 us PD pulse: VREFBUF within 1% from PD's fall, code 31 | at most 50 | 28.07 | us | ss_cold temp=125 | 14.79 | 28.07 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| PD held through the supply ramp and released at 20 us: VREFBUF within 1% from PD's fall, code 31 | at most 50 | 32.64 | us | ss_cold temp=125 | 16.79 | 32.64 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| Highest VREFBUF over the last 100 us of 1 ms with PD high: pulled to VSS | at most 10 | 0.01207 | mV | ff_hot temp=125 | 5.433e-05 | 0.01207 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
+| The timer's release after VREF's 1% point in every wake-up case | at least 0 | 18.41 | us | ff_hot temp=125 | 18.41 | 60.93 | met on the schematic | extracted loubri_core; schematic loubri_buffer, loubri_filter, loubri_opamp, loubri_startup, loubri_trim |
