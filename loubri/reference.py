@@ -275,6 +275,27 @@ def temperature_legs(temps, start=T_TRIM, reach=NODESET_REACH):
     return legs
 
 
+def walk_legs(run, vdd, code, nodes, temps, name, table_of, solved=None):
+    """One DC point at each temperature, in legs walking out from the 27 C nodes (temperature_legs).
+
+    Each leg is one deck, name_legK.sp, from the nodes of the last point of the leg before; each
+    point's figures go to table_of(temp). Returns, and fills solved with, the nodes of 27 C and of
+    each leg's last point by temperature.
+    """
+    solved = {} if solved is None else solved
+    solved[T_TRIM] = nodes
+    for leg_number, (origin, leg) in enumerate(temperature_legs(temps)):
+        lines = []
+        for temp in leg:
+            lines += [f"set temp={temp:g}", "op", save(table_of(temp))]
+        lines += ["set width=1000", f"print all > {name}_nodes{leg_number}.txt"]
+        analysis = {"title": f"{name}, code {code}, leg {leg_number}", "code": code,
+                    "netlist": nodeset_lines(solved[origin]), "control": "\n".join(lines)}
+        simulate(run, f"{name}_leg{leg_number}", vdd, analysis, [table_of(temp) for temp in leg])
+        solved[leg[-1]] = parse_nodes((run.folder / f"{name}_nodes{leg_number}.txt").read_text())
+    return solved
+
+
 def temperature_sweep(run, vdd, code, nodes, step=T_STEP, name="temperature", table="sweep.txt", solved=None):
     """VREF from -40 to 125 C at one code, one DC point a temperature.
 
@@ -286,19 +307,7 @@ def temperature_sweep(run, vdd, code, nodes, step=T_STEP, name="temperature", ta
     """
     temps = np.arange(T_LO, T_HI + step / 2, step)
     index = {float(temp): k for k, temp in enumerate(temps)}
-    solved = {} if solved is None else solved
-    solved[T_TRIM] = nodes
-    for leg_number, (origin, leg) in enumerate(temperature_legs(temps)):
-        lines = []
-        for temp in leg:
-            k = index[temp]
-            lines += [f"set temp={temp:g}", "op", save(f"{name}{k}.txt")]
-        last = leg[-1]
-        lines += ["set width=1000", f"print all > {name}_nodes{leg_number}.txt"]
-        analysis = {"title": f"temperature sweep, code {code}, leg {leg_number}", "code": code,
-                    "netlist": nodeset_lines(solved[origin]), "control": "\n".join(lines)}
-        simulate(run, f"{name}_leg{leg_number}", vdd, analysis, [f"{name}{index[t]}.txt" for t in leg])
-        solved[last] = parse_nodes((run.folder / f"{name}_nodes{leg_number}.txt").read_text())
+    walk_legs(run, vdd, code, nodes, temps, name, lambda temp: f"{name}{index[temp]}.txt", solved)
     results = [ngspice.read_wrdata(run.folder / f"{name}{k}.txt", VECTORS) for k in range(temps.size)]
     data = {vector: np.array([float(point[vector][0]) for _, point in results]) for vector in VECTORS}
     check_window(temps, data, f"temperature sweep, code {code}")
@@ -315,17 +324,7 @@ def nodes_at(run, vdd, code, nodes, temp, step=T_STEP, name="walk"):
         return dict(nodes)
     direction = 1.0 if temp > T_TRIM else -1.0
     points = list(np.arange(T_TRIM + direction * step, temp, direction * step)) + [temp]
-    solved = {T_TRIM: nodes}
-    for leg_number, (origin, leg) in enumerate(temperature_legs(points)):
-        lines = []
-        for k, point in enumerate(leg):
-            lines += [f"set temp={point:g}", "op", save(f"{name}{leg_number}_{k}.txt")]
-        lines += ["set width=1000", f"print all > {name}_nodes{leg_number}.txt"]
-        analysis = {"title": f"walk to {temp:g} C, code {code}, leg {leg_number}", "code": code,
-                    "netlist": nodeset_lines(solved[origin]), "control": "\n".join(lines)}
-        simulate(run, f"{name}_leg{leg_number}", vdd, analysis, [f"{name}{leg_number}_{k}.txt" for k in range(len(leg))])
-        solved[leg[-1]] = parse_nodes((run.folder / f"{name}_nodes{leg_number}.txt").read_text())
-    return solved[temp]
+    return walk_legs(run, vdd, code, nodes, points, name, lambda point: f"{name}_{point:g}c.txt".replace("-", "m"))[temp]
 
 
 def loop_nodeset(nodes):
