@@ -42,8 +42,8 @@ FINE_TOL = 1e-4
 
 
 # MEASUREMENTS
-def settle(t, vref, t_start, settled_from):
-    """Time from t_start until VREF stays within 1% of its mean from settled_from on."""
+def settle(t, vref, t_start, settled_from, tol=0.01):
+    """Time from t_start until VREF stays within tol (1%) of its mean from settled_from on."""
     t, vref = measure._pair("t", t, "vref", vref, 2)
     tail = t >= settled_from
     if not tail.any():
@@ -53,7 +53,7 @@ def settle(t, vref, t_start, settled_from):
     final = float(np.mean(vref[tail]))
     # the first transient sample is just after zero
     start = max(t_start, float(t[0]))
-    return measure.settle_time(t, vref, final, tol=0.01, t_start=start) + start - t_start
+    return measure.settle_time(t, vref, final, tol=tol, t_start=start) + start - t_start
 
 
 def peak(t, values, t_start):
@@ -127,18 +127,6 @@ def hold_release(t, hold, vdd):
     return float(t[k] + d_now / (d_now - d_next) * (t[k + 1] - t[k]))
 
 
-def fine_settle(t, values, t_start, settled_from, tol=FINE_TOL):
-    """Time from t_start until a record stays within tol of its mean from settled_from on."""
-    t, values = measure._pair("t", t, "values", values, 2)
-    tail = t >= settled_from
-    if not tail.any():
-        raise measure.MeasurementError(f"record ends at {t[-1]!r}, before {settled_from!r}")
-    if t_start >= settled_from:
-        raise measure.MeasurementError(f"t_start {t_start!r} not before settled_from {settled_from!r}")
-    final = float(np.mean(values[tail]))
-    return measure.settle_time(t, values, final, tol=tol, t_start=t_start)
-
-
 def buffered(folder, name, t_vref, vref, t_from=0.0, fine=True):
     """VREFBUF's settling from t_from, the timer's release, its margin over VREF's settling and,
     with fine, the settling to 0.01% after the release: after the release VREFBUF follows CF, which
@@ -161,7 +149,7 @@ def buffered(folder, name, t_vref, vref, t_from=0.0, fine=True):
         "margin": release - t_from - vref_time,
     }
     if fine:
-        figures["fine"] = fine_settle(t, data["vrefbuf"], release, start)
+        figures["fine"] = settle(t, data["vrefbuf"], release, start, tol=FINE_TOL)
     return figures
 
 

@@ -279,7 +279,7 @@ def test_fine_settle_known_answer():
     t = np.linspace(0, 200e-6, 20001)
     v = 0.75 + 0.75e-3 * np.exp(-t / 10e-6)
     # 0.1% to 0.01%: ln(10) time constants
-    assert settle.fine_settle(t, v, 0.0, 180e-6) == pytest.approx(10e-6 * math.log(10), rel=2e-3)
+    assert settle.settle(t, v, 0.0, 180e-6, tol=settle.FINE_TOL) == pytest.approx(10e-6 * math.log(10), rel=2e-3)
 
 
 def test_startup_supply_peak_skips_first_microsecond(run_env, capsys):
