@@ -3,11 +3,24 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from loubri import measure, ngspice, reference
+from loubri import ngspice, reference
 
 CODES = (0, 24, 31, 63)
 # the ADC's reference input, pF
 LOADS = (10, 100)
+
+
+def probe_runs(vprobe, iprobe, node, sweep, voltage_file, current_file):
+    """The two AC runs of Tian's probe: the voltage source, then the current source, each alone."""
+    return f"""alter {vprobe} ac = 1
+alter {iprobe} ac = 0
+ac {sweep}
+wrdata {voltage_file} v({node}) i({vprobe})
+alter {vprobe} ac = 0
+alter {iprobe} ac = 1
+ac {sweep}
+wrdata {current_file} v({node}) i({vprobe})
+alter {iprobe} ac = 0"""
 
 
 def deck(run, temp, nodeset=""):
@@ -21,31 +34,14 @@ op
 let ptat = v(xdut.b) - v(xdut.eqb)
 let dba = v(xdut.b) - v(xdut.a)
 let idd = -i(Vdd)
-wrdata window_{code}.txt ptat dba idd
-alter Vprobe ac = 1
-alter Iprobe ac = 0
-ac dec 20 10 100meg
-wrdata voltage_{code}.txt v(gate) i(Vprobe)
-alter Vprobe ac = 0
-alter Iprobe ac = 1
-ac dec 20 10 100meg
-wrdata current_{code}.txt v(gate) i(Vprobe)"""
+wrdata window_{code}.txt ptat dba idd"""
         )
+        runs.append(probe_runs("Vprobe", "Iprobe", "gate", "dec 20 10 100meg", f"voltage_{code}.txt", f"current_{code}.txt"))
     # the buffer's loop at the nominal code, with the ADC's 10 and 100 pF
     runs.append("alterparam code = 31\nreset\nop\n* reset restores the deck's sources: the op-amp probe off\nalter Vprobe ac = 0\nalter Iprobe ac = 0")
     for load in LOADS:
-        runs.append(
-            f"""alter CL = {load}p
-alter Vbprobe ac = 1
-alter Ibprobe ac = 0
-ac dec 20 0.01 1g
-wrdata buffer_voltage_{load}.txt v(vrefbuf) i(Vbprobe)
-alter Vbprobe ac = 0
-alter Ibprobe ac = 1
-ac dec 20 0.01 1g
-wrdata buffer_current_{load}.txt v(vrefbuf) i(Vbprobe)
-alter Ibprobe ac = 0"""
-        )
+        runs.append(f"alter CL = {load}p")
+        runs.append(probe_runs("Vbprobe", "Ibprobe", "vrefbuf", "dec 20 0.01 1g", f"buffer_voltage_{load}.txt", f"buffer_current_{load}.txt"))
     return f"""loubri op-amp loop, Tian's probe between the op-amp output and GATE; the buffer's loop
 .include {run.header}
 .include {run.netlist}
@@ -95,14 +91,7 @@ def main():
     ngspice.run(path, run.folder)
     for code in CODES:
         reference.check_window_file(run.folder / f"window_{code}.txt", temp)
-
-        freq, voltage = ngspice.read_wrdata(run.folder / f"voltage_{code}.txt", ["v", "i"], complex_values=True)
-        freq_i, current = ngspice.read_wrdata(run.folder / f"current_{code}.txt", ["v", "i"], complex_values=True)
-        if freq.size != freq_i.size or not (freq == freq_i).all():
-            raise SystemExit(f"code {code}: the probe runs have different frequencies")
-        gain = measure.loop_gain_tian(voltage["v"], voltage["i"], current["v"], current["i"])
-        margin, crossover, gain_margin = measure.loop_margins(freq.real, gain)
-
+        margin, crossover, gain_margin = reference.probe_margins(run.folder, f"voltage_{code}.txt", f"current_{code}.txt", f"code {code}")
         print(f"phase_margin_deg = {margin:.4g}")
         print(f"crossover_hz = {crossover:.4g}")
         print(f"code{code}_phase_margin_deg = {margin:.4g}")
@@ -110,23 +99,11 @@ def main():
             print(f"gain_margin_db = {gain_margin:.4g}")
     margins = []
     for load in LOADS:
-        margin, crossover = probe_margin(run, f"buffer_voltage_{load}.txt", f"buffer_current_{load}.txt", f"{load} pF")
+        margin, crossover, _ = reference.probe_margins(run.folder, f"buffer_voltage_{load}.txt", f"buffer_current_{load}.txt", f"{load} pF")
         print(f"buffer_phase_margin_{load}p_deg = {margin:.4g}")
         print(f"buffer_crossover_{load}p_hz = {crossover:.4g}")
         margins.append(margin)
     print(f"buffer_phase_margin_deg = {min(margins):.4g}")
-
-
-def probe_margin(run, voltage_file, current_file, where):
-    """Phase margin and crossover from the two runs of Tian's probe."""
-    freq, voltage = ngspice.read_wrdata(run.folder / voltage_file, ["v", "i"], complex_values=True)
-    freq_i, current = ngspice.read_wrdata(run.folder / current_file, ["v", "i"], complex_values=True)
-    if freq.size != freq_i.size or not (freq == freq_i).all():
-        raise SystemExit(f"{where}: the probe runs have different frequencies")
-    gain = measure.loop_gain_tian(voltage["v"], voltage["i"], current["v"], current["i"])
-    margin, crossover, _ = measure.loop_margins(freq.real, gain)
-    return margin, crossover
-
 
 if __name__ == "__main__":
     main()

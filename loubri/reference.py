@@ -340,6 +340,16 @@ def loop_nodeset(nodes):
     return nodeset_lines(renamed)
 
 
+def probe_margins(folder, voltage_file, current_file, where):
+    """Phase margin, crossover and gain margin from the two wrdata files of Tian's probe (v, i each)."""
+    freq, voltage = ngspice.read_wrdata(Path(folder) / voltage_file, ["v", "i"], complex_values=True)
+    freq_i, current = ngspice.read_wrdata(Path(folder) / current_file, ["v", "i"], complex_values=True)
+    if freq.size != freq_i.size or not (freq == freq_i).all():
+        raise SystemExit(f"{where}: the probe runs have different frequencies")
+    gain = measure.loop_gain_tian(voltage["v"], voltage["i"], current["v"], current["i"])
+    return measure.loop_margins(freq.real, gain)
+
+
 def check_window(temps, data, where):
     faults = measure.window_faults(temps, data["ptat"], data["dba"], data["idd"], IDD_NOMINAL)
     if faults:
