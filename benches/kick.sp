@@ -19,14 +19,7 @@ XKD KN KD 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps
 VKG KG 0 pulse(0 {vdd} 5u 1n 1n 200n 10u)
 VKD KD 0 pulse(0 {vdd} 1u 1n 1n 3u 10u)
 
-* from the operating point: the filter in its run state
-
-* START
-* the filter's timer in its run state, the buffer's nodes near 0.75 V: an operating point
-* from nothing can land in the hold state or fail to converge with them
-.nodeset v(xdut.xfilt.hold)=0 v(xdut.xfilt.holdb)=1.6 v(xdut.xfilt.t)=0 v(xdut.xfilt.tq)=1.6
-.nodeset v(xdut.xfilt.sq)=1.6 v(xdut.xfilt.ss)=0 v(xdut.xfilt.rstb)=1.6
-.nodeset v(xdut.xfilt.fn)=0.75 v(xdut.inb)=0.75 v(vrefbuf)=0.75
+.include benches/run_state.sp
 * KLU: the same figures as the default solver within its step noise, in less time
 .option klu
 

@@ -15,14 +15,7 @@ CL VREFBUF 0 10p
 IRN 0 RN dc 10u ac 1
 XRN RN 0 0 sky130_fd_pr__res_high_po w=1 l=30
 
-
-
-* START
-* the filter's timer in its run state, the buffer's nodes near 0.75 V: an operating point
-* from nothing can land in the hold state or fail to converge with them
-.nodeset v(xdut.xfilt.hold)=0 v(xdut.xfilt.holdb)=1.6 v(xdut.xfilt.t)=0 v(xdut.xfilt.tq)=1.6
-.nodeset v(xdut.xfilt.sq)=1.6 v(xdut.xfilt.ss)=0 v(xdut.xfilt.rstb)=1.6
-.nodeset v(xdut.xfilt.fn)=0.75 v(xdut.inb)=0.75 v(vrefbuf)=0.75
+.include benches/run_state.sp
 .control
 set num_threads=1
 * should Newton, gmin and source stepping fail: 300 us of transient from the supply, past the timer's release

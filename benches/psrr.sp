@@ -11,13 +11,7 @@ XDUT VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PD VREF VREFBUF loubri
 CL VREFBUF 0 10p
 RL VREFBUF 0 1e12
 
-
-* START
-* the filter's timer in its run state, the buffer's nodes near 0.75 V: an operating point
-* from nothing can land in the hold state or fail to converge with them
-.nodeset v(xdut.xfilt.hold)=0 v(xdut.xfilt.holdb)=1.6 v(xdut.xfilt.t)=0 v(xdut.xfilt.tq)=1.6
-.nodeset v(xdut.xfilt.sq)=1.6 v(xdut.xfilt.ss)=0 v(xdut.xfilt.rstb)=1.6
-.nodeset v(xdut.xfilt.fn)=0.75 v(xdut.inb)=0.75 v(vrefbuf)=0.75
+.include benches/run_state.sp
 * KLU: the same figures as the default solver within its step noise, in less time
 .option klu
 
