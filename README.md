@@ -52,7 +52,7 @@ The buffered output, VREFBUF, with 10 pF and with 100 pF where a row says so, by
 | VREFBUF drift after the 27 C trim there | 30 ppm/C (design 20) | 7.9 ppm/C (ff_hot) | extracted core | met |
 | VREFBUF at the model's code from one VREFBUF measurement, 20 samples | within 0.5% | -0.129% | extracted core | met |
 | load regulation, 0 to 10 uA | 75 uV | 4.1 uV (ff_hot, 125 C) | extracted core | met |
-| back within 0.01% after a 1 pF kick, 10 and 100 pF | 5 us | 4.63 us (ss_cold, 125 C) | extracted core | met |
+| back within 0.01% of the value before a 1 pF kick, 10 and 100 pF | 5 us | 4.63 us (ss_cold, 125 C) | extracted core | met |
 | buffer loop phase margin, 10 and 100 pF | 60 deg | 65.3 deg (ff_hot, 125 C, 100 pF) | extracted core | met |
 | PSRR at VREFBUF, DC and 100 kHz, 10 and 100 pF | 45 dB, 35 dB | 48.3 dB, 41.1 dB (ss_cold, 125 C) | extracted core | met |
 | noise at VREFBUF, 10 Hz to 100 kHz, 27 and 125 C | 80 uV | 77.0 uV (ff_hot, 27 C) | extracted core | met |

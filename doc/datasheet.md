@@ -1,6 +1,6 @@
 # Loubri datasheet
 
-Loubri is a trimmed 0.75 V voltage reference hard macro on SKY130 for an image-sensor chip. It sits beside the pixel-timing logic and holds its value through that logic's supply noise and through temperature. VREF is a weighted sum of two pnp base-emitter voltages and the op-amp loop's PTAT term; one 6-bit code, set once at 27 C, trims both the value and the slope.
+Loubri is a trimmed 0.75 V voltage reference hard macro on SKY130 for an image-sensor chip. It sits beside the pixel-timing logic and holds its value through temperature. It rejects supply noise as the PSRR rows give, at DC and 100 kHz; large supply noise at tens of MHz, such as clocked logic's, shifts VREF's mean and reaches VREFBUF, so VDD must come through a filter or from a supply apart from the logic's. VREF is a weighted sum of two pnp base-emitter voltages and the op-amp loop's PTAT term; one 6-bit code, set once at 27 C, trims both the value and the slope.
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted core. Unless a line says otherwise, figures come from the CI run of this tree on a clean clone on 2026-12-26 (`bash .ci/run`, SIGNOFF PASS for loubri_core and SIGNOFF OPEN for loubri, with three own rows of the buffer open in signoff/pending; its tables are in doc/results.md): the core extracted from its drawn layout (capacitance), the op-amp, trim, start-up, filter and buffer cells as schematics. Corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 125 C, low R and C); mismatch samples are 20 fixed seeds at tt (start-up also at ss_cold). VREFBUF carries 10 pF unless a line says otherwise.
 
@@ -67,7 +67,7 @@ Every figure below names the run that made it and whether it comes from the mode
 | buffer offset change | -40 to 125 C, every corner | | 16.1 (tt) | 22.9 (ff_hot) | uV | drift bench (budget 20, pending) |
 | VREFBUF drift, box, after the 27 C trim there | -40 to 125 C, every corner | | 3.5 (tt) | 7.9 (ff_hot) | ppm/C | drift bench (design 20, limit 30) |
 | VREFBUF load regulation | 0 to 10 uA, every corner and temperature | | | 4.1 | uV | psrr bench (budget 75) |
-| VREFBUF after a 1 pF kick from 0 V, within 0.01% | 10 and 100 pF, every corner and temperature | | | 4.63 | us | kick bench (budget 5) |
+| VREFBUF after a 1 pF kick from 0 V, within 0.01% of the value before the kick | 10 and 100 pF, every corner and temperature | | | 4.63 | us | kick bench (budget 5) |
 | buffer loop phase margin | 10 and 100 pF, every corner and temperature | 65.3 | | | deg | loop bench (budget 60) |
 | PSRR at VREFBUF at DC | 10 and 100 pF, every corner and temperature | 48.3 | | | dB | psrr bench |
 | PSRR at VREFBUF at 100 kHz | 10 and 100 pF, every corner and temperature | 41.1 | | | dB | psrr bench |
@@ -79,7 +79,7 @@ Every figure below names the run that made it and whether it comes from the mode
 
 ## Trim procedure
 
-1. Power the macro at 1.8 V and 27 C with code 31 on TRIM5 to TRIM0 and PD low, and wait for the buffer's timer: 150 us from power-up covers every corner and crossing (the release came by 107 us in the startup bench).
+1. Power the macro at 1.8 V and 27 C with code 31 on TRIM5 to TRIM0 and PD low, and wait for the buffer's timer: from the start of a 10 us supply ramp, 150 us covers every corner and crossing (the release came by 107 us in the startup bench). After a slower ramp it can fail, as a 1 ms ramp does, since the timer ends before CF has reached VREF and VREFBUF then settles with RF*CF, about 320 us, after the release. There, wait until VREFBUF has settled before the reading.
 2. Measure VREFBUF once with an ordinary meter; its source is the buffer's output, so a 10 Mohm meter loads it by 75 nA, far inside its load regulation.
 3. Pick the code with the model: `fit.pick_code(measured, 0.75, fit.pick_params(measured))` in model/fit.py. It takes the measured VREFBUF and the unit counts alone, and solves the code's shift of Q1's base-emitter voltage with the loop's own response. The buffer's offset is a constant error inside the measurement, which the PTAT trim turns into slope: about 33 ppm/C for each 1%, and the offset's sigma is 0.03% (row buffer_offset_sigma).
 4. Store the code in the chip's fuses or registers that drive the TRIM pins.
@@ -126,8 +126,9 @@ model/loubri.va is the Verilog-A model, compiled by `make model` with OpenVAF fo
 
 ## Application notes
 
-- VREFBUF. The ADC's reference input connects here: 10 to 100 pF and up to 10 uA of DC load; a charge kick of 1 pF from 0 V every 10 us is back within 0.01% in the time of the table. The buffer is a two-stage unity-gain amplifier (lvt pair, native NMOS follower output on a native cascode) biased from ten mirror units on GATE, so its current tracks the core's and starts with it; it draws about 8 uA of the supply current.
-- Start-up of VREFBUF. Until the timer ends, the buffer takes VREF directly and CF is charged from VREFBUF; then the buffer's input moves to CF. The timer starts when the start-up detector last lets go, and runs past VREF's 1% point at every corner (release margin in the table).
+- VREFBUF. The ADC's reference input connects here: 10 to 100 pF and up to 10 uA of DC load; a charge kick of 1 pF from 0 V is back within 0.01% of the value before the kick in the time of the table. A train of kicks moves the value that VREFBUF returns to, since each kick's charge reaches the buffer's input, held only by CF behind RF; with 1 pF every 10 us on 100 pF, VREFBUF does not hold 0.01% of its unkicked value. The buffer is a two-stage unity-gain amplifier (lvt pair, native NMOS follower output on a native cascode) biased from ten mirror units on GATE, so its current tracks the core's and starts with it; it draws about 8 uA of the supply current.
+- Start-up of VREFBUF. Until the timer ends, the buffer takes VREF directly and CF is charged from VREFBUF; then the buffer's input moves to CF. The timer starts when the start-up detector last lets go; on a 10 us supply ramp it runs past VREF's 1% point at every corner (release margin in the table), and on a slow ramp it ends before CF has reached VREF (trim procedure, step 1).
+- Supply. Rejection is given at DC and 100 kHz (PSRR rows); clocked logic's supply noise at tens of MHz shifts VREF's mean and reaches VREFBUF, so bring VDD through a filter or from a supply apart from the logic's.
 - VREF load. VREF is the output resistor (21 units, about 212 kohm) with 12.9 pF across it and the buffer's input; a DC load of 1 Mohm lowers it by about 17%. Drive a high-impedance input only.
 - Cout. The 12.9 pF is on chip (cap_mim_m3_1, 80 um x 80 um); with the buffer's input, S1 and RF, VREF sees about 14.3 pF. It sets the output pole near 53 kHz and the rejection at 100 kHz, and is no larger because its Rout*Cout tail is most of the start-up time. Nothing is needed outside.
 - Start-up. A PTAT detector in the macro pulls GATE down and sinks a bias unit from B until the loop's PTAT voltage is there; a supply ramp of 10 us settles as in the table.
