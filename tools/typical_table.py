@@ -3,7 +3,7 @@ import sys
 
 rows = []
 for line in open(sys.argv[1]):
-    match = re.match(r"^(\S+) (tt(?: temp=\S+)?): (.*)$", line.strip())
+    match = re.match(r"^(\S+) (tt(?: \w+=\S+)*): (.*)$", line.strip())
     if not match:
         raise SystemExit(f"unparsed line: {line.strip()!r}")
     bench, run, figures = match.groups()
@@ -14,6 +14,7 @@ for line in open(sys.argv[1]):
         rows.append((bench, run, name, value))
 
 width = max(len(f"{b}.{n}") for b, _, n, _ in rows)
-print(f"{'figure'.ljust(width)}  {'run'.ljust(12)}  value (schematic)")
+run_width = max(len(r) for _, r, _, _ in rows)
+print(f"{'figure'.ljust(width)}  {'run'.ljust(run_width)}  value (schematic)")
 for bench, run, name, value in rows:
-    print(f"{(bench + '.' + name).ljust(width)}  {run.ljust(12)}  {value}")
+    print(f"{(bench + '.' + name).ljust(width)}  {run.ljust(run_width)}  {value}")
