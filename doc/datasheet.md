@@ -79,7 +79,7 @@ Every figure below names the run that made it and whether it comes from the mode
 
 ## Trim procedure
 
-1. Power the macro at 1.8 V and 27 C with code 31 on TRIM5 to TRIM0 and PD low, and wait for the buffer's timer: from the start of a 10 us supply ramp, 150 us covers every corner and crossing (the release came by 107 us in the startup bench). After a slower ramp it can fail, as a 1 ms ramp does, since the timer ends before CF has reached VREF and VREFBUF then settles with RF*CF, about 320 us, after the release. There, wait until VREFBUF has settled before the reading.
+1. Power the macro at 1.8 V and 27 C with code 31 on TRIM5 to TRIM0 and PD low, and wait for the buffer's timer: from the start of a 10 us supply ramp, 150 us covers every corner and crossing (the release came by 107 us in the startup bench). After a slower ramp it can fail, as a 1 ms ramp does, since the timer ends before CF has reached VREF and VREFBUF then settles with RF*CF, about 320 us from the filter cell's values, after the release. There, wait until VREFBUF has settled before the reading.
 2. Measure VREFBUF once with an ordinary meter; its source is the buffer's output, so a 10 Mohm meter loads it by 75 nA, far inside its load regulation.
 3. Pick the code with the model: `fit.pick_code(measured, 0.75, fit.pick_params(measured))` in model/fit.py. It takes the measured VREFBUF and the unit counts alone, and solves the code's shift of Q1's base-emitter voltage with the loop's own response. The buffer's offset is a constant error inside the measurement, which the PTAT trim turns into slope: about 33 ppm/C for each 1%, and the offset's sigma is 0.03% (row buffer_offset_sigma).
 4. Store the code in the chip's fuses or registers that drive the TRIM pins.
